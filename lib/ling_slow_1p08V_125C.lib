@@ -1,0 +1,112 @@
+library (ling_slow_1p08V_125C) {
+  comment : "Written by ling.generate. Do not edit.";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (ling_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : ling_slow_1p08V_125C;
+  cell (ling_mand_1) {
+    area : 36.288;
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0030721;
+      rise_capacitance : 0.00307198;
+      fall_capacitance : 0.00307222;
+    }
+    pin (B_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0054334;
+      rise_capacitance : 0.00543329;
+      fall_capacitance : 0.00543352;
+    }
+    pin (C_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0054682;
+      rise_capacitance : 0.00546799;
+      fall_capacitance : 0.00546842;
+    }
+    pin (D_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00547662;
+      rise_capacitance : 0.00547641;
+      fall_capacitance : 0.00547684;
+    }
+    pin (E_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0059079;
+      rise_capacitance : 0.00590748;
+      fall_capacitance : 0.00590832;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "((((A&!B_N)&!C_N)&!D_N)&!E_N)";
+      max_capacitance : 0.3;
+    }
+  }
+  cell (ling_pg_1) {
+    area : 38.1024;
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0100281;
+      rise_capacitance : 0.0098412;
+      fall_capacitance : 0.0102149;
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0123717;
+      rise_capacitance : 0.0124241;
+      fall_capacitance : 0.0123194;
+    }
+    pin (G_N) {
+      direction : "output";
+      function : "!(A&B)";
+      max_capacitance : 0.3;
+    }
+    pin (T_N) {
+      direction : "output";
+      function : "!(A|B)";
+      max_capacitance : 0.3;
+    }
+    pin (P) {
+      direction : "output";
+      function : "(A^B)";
+      max_capacitance : 0.3;
+    }
+  }
+}

@@ -1,0 +1,112 @@
+library (ling_typ_1p20V_25C) {
+  comment : "Written by ling.generate. Do not edit.";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (ling_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : ling_typ_1p20V_25C;
+  cell (ling_mand_1) {
+    area : 36.288;
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00319056;
+      rise_capacitance : 0.00319044;
+      fall_capacitance : 0.00319068;
+    }
+    pin (B_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00569319;
+      rise_capacitance : 0.00569303;
+      fall_capacitance : 0.00569334;
+    }
+    pin (C_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0057208;
+      rise_capacitance : 0.00572057;
+      fall_capacitance : 0.00572104;
+    }
+    pin (D_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00571812;
+      rise_capacitance : 0.00571779;
+      fall_capacitance : 0.00571845;
+    }
+    pin (E_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00614632;
+      rise_capacitance : 0.00614576;
+      fall_capacitance : 0.00614688;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "((((A&!B_N)&!C_N)&!D_N)&!E_N)";
+      max_capacitance : 0.3;
+    }
+  }
+  cell (ling_pg_1) {
+    area : 38.1024;
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0103537;
+      rise_capacitance : 0.0101671;
+      fall_capacitance : 0.0105403;
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0129138;
+      rise_capacitance : 0.0129659;
+      fall_capacitance : 0.0128617;
+    }
+    pin (G_N) {
+      direction : "output";
+      function : "!(A&B)";
+      max_capacitance : 0.3;
+    }
+    pin (T_N) {
+      direction : "output";
+      function : "!(A|B)";
+      max_capacitance : 0.3;
+    }
+    pin (P) {
+      direction : "output";
+      function : "(A^B)";
+      max_capacitance : 0.3;
+    }
+  }
+}

@@ -1,0 +1,26 @@
+"""Verilog model of a cell, written from its function."""
+
+from . import logic
+
+
+def verilog(cell):
+    ports = list(cell.outputs) + list(cell.inputs)
+    lines = [
+        f"// {cell.name}: {cell.about}",
+        "// Written by ling.generate from the cell description in ling/library.py. Do not edit.",
+        "`timescale 1ns/1ps",
+        f"module {cell.name} ({', '.join(ports)});",
+    ]
+    for name in cell.outputs:
+        lines.append(f"  output {name};")
+    for name in cell.inputs:
+        lines.append(f"  input {name};")
+    lines.append("")
+    for name, tree in cell.trees.items():
+        lines.append(f"  assign {name} = {logic.to_verilog(tree)};")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def verilog_file(cells):
+    return "".join(verilog(cell) + "\n" for cell in cells)

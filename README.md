@@ -1,0 +1,48 @@
+# ling
+
+Static CMOS standard cells for IHP SG13G2 that carry the Ling adder of "Approaching a Nanosecond: A 32 bit Adder" (Bewick, Song, De Micheli, Flynn, Stanford) from ECL to 1.2 V logic on the kit's `sg13_lv` devices. The cells fit the rows of `sg13g2_stdcell` (3.78 um high, 0.48 um site) and abut the kit's cells in any order and flip. A 32-bit adder block built from them and routed by OpenROAD is the library's reason to exist.
+
+Each cell is described once in Python (`ling/library.py`): its pins and function, its pull-down and pull-up networks, its diffusion rows and its Metal1 routing. From that description the generator draws the layout with `klayout.db`, writes the schematic, and reads the LEF back from the drawn layout. Every rule value comes from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Liberty capacitances come from ngspice runs on the netlists that `signoff extract` writes.
+
+## Cells
+
+| Cell | Function | Devices | Width |
+|---|---|---|---|
+| `ling_pg_1` | `G_N = !(A&B)`, `T_N = !(A|B)`, `P = A^B` | 18 | 21 sites |
+| `ling_mand_1` | `Y = A & !B_N & !C_N & !D_N & !E_N` | 12 | 20 sites |
+
+The rest of the plan's cells, drives and the adder are listed in `signoff/pending` until they are built.
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+    make
+    make test
+
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
+
+## What it needs
+
+| Need | Where it comes from |
+|---|---|
+| `signoff`, the project's sign-off command | the machine (`/usr/local/bin/signoff`); the project does not install or change it |
+| IHP SG13G2 with `sg13g2_stdcell` and its ngspice models | `$PDK_ROOT/ihp-sg13g2` on the machine |
+| ngspice, KLayout, Magic and Netgen | the machine; signoff runs the last three |
+| Python 3.11, GNU make, patch | the machine; `.ci/run` installs make and patch with apt where they are missing |
+| `klayout`, `c4m-pdk-ihpsg13g2` (with PDKMaster), `pytest` | PyPI, pinned in `requirements.txt` |
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `ling/` | template, rules, cell descriptions, layout generator, writers and the capacitance bench |
+| `cells/` | generated schematics |
+| `lef/`, `lib/`, `verilog/` | generated views, committed |
+| `signoff/` | `ling.toml`, the locked `ling.limits.toml`, `pending` |
+| `tests/` | pytest tests, `faults/` (deliberate test bugs as patches) |
+| `doc/` | design notes, the flexcell study and the design review table |
+
+GDS, extracted netlists and simulation output stay in `build/` and are never committed. CI (`.ci/run`) fails when the generated views differ from the committed ones.
