@@ -6,11 +6,14 @@ RUN = $(VENV)/bin/python
 SIGNOFF ?= signoff
 WORKERS ?= 2
 
-CELL_SOURCES = $(wildcard ling/*.py)
+SOURCES = $(wildcard ling/*.py)
+DRAWN = build/gds/.drawn
+EXTRACTED = build/extracted/.extracted
+VIEWS = build/.views
 
 .PHONY: all venv cells extract views signoff test clean
 
-all: views signoff
+all: signoff
 
 venv: $(VENV)/installed
 
@@ -19,19 +22,30 @@ $(VENV)/installed: requirements.txt
 	$(RUN) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# layouts and schematics
+# layouts and schematics, always drawn anew
 cells: venv
 	$(RUN) -m ling.generate cells
+	touch $(DRAWN)
+
+$(DRAWN): $(VENV)/installed $(SOURCES)
+	$(RUN) -m ling.generate cells
+	touch $@
 
 # the netlists that characterisation and signoff simulate
-extract: cells
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(DRAWN) signoff/ling.toml
 	$(SIGNOFF) extract signoff/ling.toml
+	touch $@
 
 # LEF, Verilog and Liberty
-views: extract
-	$(RUN) -m ling.generate views --workers $(WORKERS)
+views: $(VIEWS)
 
-signoff: views
+$(VIEWS): $(EXTRACTED)
+	$(RUN) -m ling.generate views --workers $(WORKERS)
+	touch $@
+
+signoff: $(VIEWS)
 	$(SIGNOFF) run signoff/ling.toml
 
 test: venv
