@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, and a second set of cases came from reading the plan and the specification. This table holds every finding, what was done about it and the test or run that covers it. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
+A design review of the plan came before any design work, and a second set of cases came from reading the plan and the specification. This table holds every finding, what was done about it and the test or run that covers it. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.25 1.29 3.47 1.75 ;
+        RECT 3.25 0.86 3.47 1.75 ;
     END
   END T_N
   PIN P
@@ -74,13 +74,13 @@ MACRO ling_pg_1
       RECT 6.865 0.22 7.025 0.99 ;
       RECT 7.885 0.22 8.045 0.99 ;
       RECT 8.905 0.22 9.065 0.99 ;
+      RECT 3.28 0.73 3.44 0.86 ;
       RECT 5.2 0.73 5.36 0.78 ;
       RECT 0.13 0.78 1.6 0.94 ;
       RECT 5.15 0.78 6.43 0.86 ;
       RECT 5.15 0.86 5.17 0.94 ;
       RECT 5.39 0.86 6.43 0.94 ;
       RECT 0.88 1.16 1.04 1.29 ;
-      RECT 3.28 1.16 3.44 1.29 ;
       RECT 8.395 1.16 8.555 1.67 ;
       RECT 5.66 1.21 7.585 1.37 ;
       RECT 0.59 1.62 0.595 1.88 ;

@@ -82,16 +82,16 @@ library (ling_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0100281;
-      rise_capacitance : 0.0098412;
-      fall_capacitance : 0.0102149;
+      capacitance : 0.0100344;
+      rise_capacitance : 0.0098475;
+      fall_capacitance : 0.0102213;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0123717;
-      rise_capacitance : 0.0124241;
-      fall_capacitance : 0.0123194;
+      capacitance : 0.0123775;
+      rise_capacitance : 0.0124298;
+      fall_capacitance : 0.0123251;
     }
     pin (G_N) {
       direction : "output";

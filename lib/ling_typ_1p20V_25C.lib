@@ -82,16 +82,16 @@ library (ling_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0103537;
-      rise_capacitance : 0.0101671;
-      fall_capacitance : 0.0105403;
+      capacitance : 0.01036;
+      rise_capacitance : 0.0101735;
+      fall_capacitance : 0.0105466;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0129138;
-      rise_capacitance : 0.0129659;
-      fall_capacitance : 0.0128617;
+      capacitance : 0.0129195;
+      rise_capacitance : 0.0129717;
+      fall_capacitance : 0.0128673;
     }
     pin (G_N) {
       direction : "output";

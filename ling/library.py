@@ -137,9 +137,9 @@ def ling_pg_1():
         pin("G_N", 2, "n_high", "p1"),
 
         # transmit
-        wire("T_N", contact(8, "n_high"), (8, "mid"), (right(6), "mid"), contact(right(6), "p1")),
+        wire("T_N", contact(8, "n_low"), contact(8, "n_high"), (8, "mid"), (right(6), "mid"), contact(right(6), "p1")),
         wire("T_N_p1", contact(8, "p1"), contact(12, "p1")),
-        pin("T_N", 7, "n_high", "mid"),
+        pin("T_N", 7, "n_low", "mid"),
 
         # inner transmit for the XOR
         wire("TN", contact(22, "n_high"), (22, "mid"), gate_contact(17, "mid")),
