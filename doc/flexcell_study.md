@@ -96,7 +96,7 @@ What the generators lack for our library is this.
 
 ## Conclusion
 
-No canvas we tried on the kit's row gave a clean inverter. In both canvases of the script the taps merged with the transistor diffusions, and the inverter broke contact, contact-bar, Metal1 and latch-up rules, some of them in the kit's main set. The canvas cannot express the kit's rail, pSD and NWell template, and its generators give neither our drives nor our complex networks. Fixing both would mean reworking the canvas and writing every cell as a hand-made column list inside a package we do not maintain. So we draw with `klayout.db`, which the specification names as the fallback, and read the rule values from the PDKMaster technology, as the plan says. Our generator draws single 0.16 um contacts only, takes the Metal1 end cap from the technology's contact enclosure, and keeps `NW.d`, `Cnt.g1` and `Cnt.g2`, which the technology lacks or states more loosely, in its own rule table.
+No canvas we tried on the kit's row gave a clean inverter. In both canvases of the script the taps merged with the transistor diffusions, and the inverter broke contact, contact-bar, Metal1 and latch-up rules, some of them in the kit's main set. The canvas cannot express the kit's rail, pSD and NWell template, and its generators give neither our drives nor our complex networks. Fixing both would mean reworking the canvas inside a package we do not maintain. Our own cell descriptions also list diffusion columns and Metal1 tracks, but they sit on the kit's template and beside the networks from which the schematic is written. So we draw with `klayout.db`, which the specification names as the fallback, and read the rule values from the PDKMaster technology, as the plan says. Our generator draws single 0.16 um contacts only, takes the Metal1 end cap from the technology's contact enclosure, and keeps `NW.d`, `Cnt.g1` and `Cnt.g2`, which the technology lacks or states more loosely, in its own rule table.
 
 ## What was not done
 
