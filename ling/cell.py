@@ -4,7 +4,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import logic
-from .network import DescriptionError, Stage, flatten, gates
+from .network import DescriptionError, Stage, conducts, flatten, gates
 
 # sg13g2_inv_1, the reference of the sizing rule
 INVERTER_NMOS_WIDTH = 0.74
@@ -82,8 +82,6 @@ class Cell:
 
     def resolve(self, values):
         """Every stage's output for the input values, by switch level."""
-        from .network import conducts
-
         nodes = dict(values)
         for stage in self.stages:
             down = conducts(stage.pulldown, nodes, "nmos")
