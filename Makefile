@@ -10,6 +10,7 @@ SOURCES = $(wildcard ling/*.py)
 DRAWN = build/gds/.drawn
 EXTRACTED = build/extracted/.extracted
 VIEWS = build/.views
+DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 .PHONY: all venv cells extract views signoff test clean
 
@@ -24,12 +25,10 @@ $(VENV)/installed: requirements.txt
 
 # layouts and schematics, always drawn anew
 cells: venv
-	$(RUN) -m ling.generate cells
-	touch $(DRAWN)
+	$(DRAW)
 
 $(DRAWN): $(VENV)/installed $(SOURCES)
-	$(RUN) -m ling.generate cells
-	touch $@
+	$(DRAW)
 
 # the netlists that characterisation and signoff simulate
 extract: $(EXTRACTED)

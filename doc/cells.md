@@ -4,7 +4,7 @@
 
 `ling_pg_1` forms the bit generate `G_N = !(A&B)`, the bit transmit `T_N = !(A|B)` and the propagate `P = A^B` of one operand bit, as gates 10 to 13 of figure 6 in "Approaching a Nanosecond", section 3. The XOR has its own first stage, an inner NOR2 that drives only the AOI21 of `P`, so a load on `G_N` or `T_N` does not slow `P`.
 
-The four stages share both inputs, and three outputs must cross them between the rows. So `A` runs in poly under the NMOS row and `B` in poly over the PMOS row, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 26 fingers.
+The four stages share both inputs, and three outputs must cross them between the rows. So `A` runs in poly under the NMOS row and `B` in poly over the PMOS row, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 23 fingers.
 
 ## ling_mand_1
 
