@@ -1,0 +1,12 @@
+// Deliberately wrong model for a test of ling.proofs: X when (C | C_N) is false, in place of (C ^ C_N).
+`timescale 1ns/1ps
+module ling_sumsel_1 (S, E, G, T_N, C, C_N);
+  output S;
+  input E;
+  input G;
+  input T_N;
+  input C;
+  input C_N;
+
+  assign S = (C | C_N) ? ((E ^ (G | (~T_N & C)))) : 1'bx;
+endmodule
