@@ -10,9 +10,11 @@ SOURCES = $(wildcard ling/*.py)
 DRAWN = build/gds/.drawn
 EXTRACTED = build/extracted/.extracted
 VIEWS = build/.views
+BLOCK = build/block/.routed
+export FLOW_HOME ?= /opt/orfs/flow
 DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
-.PHONY: all venv cells extract views signoff test clean
+.PHONY: all venv cells extract views block signoff test clean
 
 all: signoff
 
@@ -44,7 +46,18 @@ $(VIEWS): $(EXTRACTED)
 	$(RUN) -m ling.generate views --workers $(WORKERS)
 	touch $@
 
-signoff: $(VIEWS)
+# the routed test block, by OpenROAD-flow-scripts in its own folder
+block: $(BLOCK)
+
+$(BLOCK): $(DRAWN) $(wildcard lef/*.lef lib/*.lib flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
+	rm -rf build/block
+	$(RUN) -m flow.test_block write build/block
+	cd build/block && $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/build/block > flow.log 2>&1 || { tail -n 30 flow.log; exit 1; }
+	$(RUN) -m flow.test_block check build/block --def build/block/results/ihp-sg13g2/ling_test_block/base/6_final.def
+	touch $@
+
+signoff: $(VIEWS) $(BLOCK)
 	$(SIGNOFF) run signoff/ling.toml
 
 test: venv

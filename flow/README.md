@@ -1,0 +1,56 @@
+# The routed test block
+
+`ling_test_block` places every cell of the library twice, once in an R0 row and once in a flipped (MX) row, each time between two kit cells that abut it, and wires all of them in one chain. OpenROAD-flow-scripts places and routes it on the `ihp-sg13g2` platform. It stands as the `[routed]` design of `signoff/ling.toml` until the adder is routed, and the pin-access measurement will use it too.
+
+## The chain
+
+`flow/test_block.py` writes the structural netlist from `ling.library.CELLS`, in name order, and from each cell's `inputs`, `outputs` and `legal`. Each ling instance has its own row. Every input pin is driven by its own kit cell (`sg13g2_buf_1` or `sg13g2_inv_1`, alternating), and every output pin drives its own kit cell. The kit cells on the outputs of one instance feed the input drivers of the next, shared round robin over its inputs. The first instance takes its inputs from ports, and outputs that the next instance leaves over, with those of the last, become ports. An input pair named by `legal` as `X ^ X_N` is driven by one kit cell on `X` and an `sg13g2_inv_1` from `X`'s net onto `X_N`.
+
+The driver of the first input abuts the ling instance on its left and the kit cell on its first output abuts it on its right. These three are locked in place before global placement, and the placer puts the rest of the kit cells where it likes. A cell added to the library joins the chain on the next run with no edit here. The writer fails on a cell without inputs or outputs, on a `legal` line that is not a set of `^` pairs of inputs, and on pins that differ from the cell's LEF.
+
+## Instances
+
+| Row | Orientation | Left neighbour | Ling instance | Right neighbour |
+|---|---|---|---|---|
+| 0 | R0 | `sg13g2_buf_1` | `mand_1_r0` (`ling_mand_1`) | `sg13g2_inv_1` |
+| 1 | MX | `sg13g2_inv_1` | `mand_1_mx` (`ling_mand_1`) | `sg13g2_buf_1` |
+| 2 | R0 | `sg13g2_buf_1` | `pg_1_r0` (`ling_pg_1`) | `sg13g2_inv_1` |
+| 3 | MX | `sg13g2_inv_1` | `pg_1_mx` (`ling_pg_1`) | `sg13g2_buf_1` |
+
+With these two cells the block has 26 logic instances (4 ling, 11 buffers, 11 inverters), 5 input and 4 output ports.
+
+## Running it
+
+    make block
+
+`make block` needs the drawn GDS in `build/gds/` (from `make cells`), the committed LEF in `lef/` and the typical Liberty in `lib/`. It empties `build/block/`, runs the writer, then the flow with `WORK_HOME=build/block`, and last checks the routed DEF against the plan: each planned instance where planned and fixed, and each cell in an R0 and an MX row with a logic kit cell abutting both sides. The flow's log is `build/block/flow.log`. `make` builds the block before it runs `signoff`.
+
+| File | Contents |
+|---|---|
+| `config.mk` | the flow's settings |
+| `test_block.sdc` | a virtual clock of 5 ns, 1 ns input and output delays |
+| `make_tracks.tcl` | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
+| `dont_touch.tcl` | the `PRE_FLOORPLAN_TCL` hook, which connects the supplies and sets every instance and net dont_touch |
+| `place.tcl` | the `POST_FLOORPLAN_TCL` hook, which locks the planned instances |
+| `test_block.py` | the netlist writer and the check of the routed block |
+
+The writer also puts `test_block.v`, `placement.tcl` and `test_block.mk` (the cell list, die and core) into `build/block/`. The results are in `build/block/results/ihp-sg13g2/ling_test_block/base/`, and signoff reads `6_final.odb` and `6_final.gds` from there.
+
+## Settings
+
+The netlist goes in through `SYNTH_NETLIST_FILES`, so Yosys only copies it. Our LEF and GDS are `ADDITIONAL_LEFS` and `ADDITIONAL_GDS`. Our typical Liberty is `ADDITIONAL_TYP_LIBS`, since on this platform that list feeds the flow's `LIB_FILES`, while `ADDITIONAL_LIBS` is read only by Yosys.
+
+The platform's own track file puts Metal2 at 0.42 um in x, so whether a pin lies on a track would depend on where its cell is placed. Our tracks follow the technology LEF, and the core's corner sits on whole sites and rows from the die's origin, so each pin of a cell is on the same Metal2 track in every placement. Routing uses Metal2 to Metal5, as the platform says. The fill cells are `sg13g2_fill_1` and `sg13g2_fill_2`, without decap.
+
+Nothing may resize, buffer or remove an instance. The hook sets every instance and net dont_touch before the floorplan's timing repair runs. It runs `global_connect` first, because `global_connect` skips an instance that is dont_touch and the supplies would be left open. Timing-driven placement, port buffering, the timing repair after CTS and in global routing, and antenna repair are off. The resizer still runs and reports nothing to do. `NUM_CORES` is 4 and the detailed router's seed is 1.
+
+The platform's power grid needs a core at least 53.6 um wide and high for its TopMetal straps, so the core is at least 120 sites by 16 rows, and most of it holds fill cells.
+
+## Results
+
+| Run | Time | Result |
+|---|---|---|
+| `make block` with `ling_pg_1` and `ling_mand_1` | 47 s | 0 routing violations, 0 antenna violations, 911 instances with fill; the check finds all 12 planned instances in place |
+| `signoff run signoff/ling.toml --only routed` on that block | 9 s | both cells used as drawn, KLayout DRC clean, LVS 126 devices match |
+
+Two runs from an empty `build/block/` wrote the same database at every step.
