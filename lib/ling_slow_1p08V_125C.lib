@@ -34,6 +34,70 @@ library (ling_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : ling_slow_1p08V_125C;
+  cell (ling_h_1) {
+    area : 56.2464;
+    pin (A0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00525662;
+      rise_capacitance : 0.00533145;
+      fall_capacitance : 0.00518178;
+    }
+    pin (B0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00523531;
+      rise_capacitance : 0.00531905;
+      fall_capacitance : 0.00515157;
+    }
+    pin (A1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00974815;
+      rise_capacitance : 0.00996204;
+      fall_capacitance : 0.00953426;
+    }
+    pin (B1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0111682;
+      rise_capacitance : 0.0114205;
+      fall_capacitance : 0.010916;
+    }
+    pin (A2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00984569;
+      rise_capacitance : 0.00995074;
+      fall_capacitance : 0.00974065;
+    }
+    pin (B2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0108494;
+      rise_capacitance : 0.0109264;
+      fall_capacitance : 0.0107725;
+    }
+    pin (A3) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00462029;
+      rise_capacitance : 0.00462005;
+      fall_capacitance : 0.00462054;
+    }
+    pin (B3) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00426413;
+      rise_capacitance : 0.00429012;
+      fall_capacitance : 0.00423814;
+    }
+    pin (H_N) {
+      direction : "output";
+      function : "!(((A3&B3)|(A2&B2))|((A2|B2)&((A1&B1)|(((A1|B1)&A0)&B0))))";
+      max_capacitance : 0.3;
+    }
+  }
   cell (ling_mand_1) {
     area : 36.288;
     pin (A) {

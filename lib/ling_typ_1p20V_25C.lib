@@ -34,6 +34,70 @@ library (ling_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : ling_typ_1p20V_25C;
+  cell (ling_h_1) {
+    area : 56.2464;
+    pin (A0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00553466;
+      rise_capacitance : 0.00560753;
+      fall_capacitance : 0.00546179;
+    }
+    pin (B0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00551624;
+      rise_capacitance : 0.00559734;
+      fall_capacitance : 0.00543513;
+    }
+    pin (A1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0102337;
+      rise_capacitance : 0.0104375;
+      fall_capacitance : 0.0100299;
+    }
+    pin (B1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0117041;
+      rise_capacitance : 0.0119475;
+      fall_capacitance : 0.0114608;
+    }
+    pin (A2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0102951;
+      rise_capacitance : 0.0103972;
+      fall_capacitance : 0.010193;
+    }
+    pin (B2) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0112827;
+      rise_capacitance : 0.0113563;
+      fall_capacitance : 0.0112092;
+    }
+    pin (A3) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00479866;
+      rise_capacitance : 0.00479841;
+      fall_capacitance : 0.00479892;
+    }
+    pin (B3) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00444543;
+      rise_capacitance : 0.00447262;
+      fall_capacitance : 0.00441825;
+    }
+    pin (H_N) {
+      direction : "output";
+      function : "!(((A3&B3)|(A2&B2))|((A2|B2)&((A1&B1)|(((A1|B1)&A0)&B0))))";
+      max_capacitance : 0.3;
+    }
+  }
   cell (ling_mand_1) {
     area : 36.288;
     pin (A) {

@@ -12,7 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic
 
 
 class MeasurementError(RuntimeError):
@@ -78,15 +77,18 @@ def subcircuit_ports(netlist, name):
 
 
 def side_state(cell, pin):
-    """The first state of the other inputs in which an output follows the pin."""
+    """The first state of the other inputs in which an output follows the pin.
+
+    The transistors decide, not the function: C_N of a sum cell moves the
+    output although the Liberty function never names it.
+    """
     others = [name for name in cell.inputs if name != pin]
     for levels in itertools.product((0, 1), repeat=len(others)):
         values = dict(zip(others, levels))
-        for tree in cell.trees.values():
-            low = logic.evaluate(tree, {**values, pin: 0})
-            high = logic.evaluate(tree, {**values, pin: 1})
-            if low != high:
-                return values
+        low = cell.resolve({**values, pin: 0})
+        high = cell.resolve({**values, pin: 1})
+        if any(low[output] != high[output] for output in cell.outputs):
+            return values
     raise MeasurementError(f"{cell.name}: no output depends on {pin}")
 
 

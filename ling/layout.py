@@ -108,6 +108,7 @@ class CellLayout:
         self.n_width = n_width
         self.p_width = p_width
         self.columns = self._columns()
+        self.gapped = self._gaps()
         self._bands()
         self.shapes = {layer: [] for layer in template.LAYERS}
         self.labels = []
@@ -133,6 +134,20 @@ class CellLayout:
                 raise DescriptionError(f"{self.name}: column {index} is a gate and cannot break")
             columns.append(Column(index, kind, n, p))
         return columns
+
+    def _gaps(self):
+        """Diffusion columns beside a gate column that one row leaves empty between two nets."""
+        gapped = set()
+        for gate in self.columns:
+            if gate.kind != "gate" or gate.index + 1 >= len(self.columns):
+                continue
+            left, right = self.columns[gate.index - 1], self.columns[gate.index + 1]
+            for row in ("n", "p"):
+                if gate.token(row) != "." or "." in (left.token(row), right.token(row)):
+                    continue
+                if left.token(row).split("|")[-1] != right.token(row).split("|")[0]:
+                    gapped |= {left.index, right.index}
+        return gapped
 
     def _bands(self):
         r = self.rules
@@ -195,6 +210,9 @@ class CellLayout:
 
     # x positions
 
+    def _wide(self, column):
+        return column.index in self.contacted or column.broken() or column.index in self.gapped
+
     def _place(self):
         r = self.rules
         half_gate = r.poly_width / 2
@@ -211,13 +229,13 @@ class CellLayout:
             elif column.kind == "gate":
                 if previous.kind == "gate":
                     raise DescriptionError(f"{self.name}: two gates in a row at column {column.index}")
-                reach = contact_reach if previous.index in self.contacted or previous.broken() else gate_pitch / 2
+                reach = contact_reach if self._wide(previous) else gate_pitch / 2
                 least = (previous.x_right or previous.x) + reach
                 before = self.columns[previous.index - 1] if previous.index > 0 else None
                 if before is not None and before.kind == "gate":
                     least = max(least, before.x + gate_pitch)
             else:
-                reach = contact_reach if column.index in self.contacted or column.broken() else gate_pitch / 2
+                reach = contact_reach if self._wide(column) else gate_pitch / 2
                 least = previous.x + reach
             if column.index in self.rows.space:
                 least = max(least, (previous.x_right or previous.x) + self.rows.space[column.index])
@@ -335,36 +353,36 @@ class CellLayout:
     def _draw_diffusion(self):
         r = self.rules
         end = r.contact_size / 2 + r.activ_contact_enclosure
+        diffusions = [column for column in self.columns if column.kind == "diffusion"]
         for row, band in (("n", self.n_band), ("p", self.p_band)):
             start = None
-            net = None
-            for column in self.columns:
+            for position, column in enumerate(diffusions):
                 token = column.token(row)
-                if column.kind == "gate":
-                    continue
                 if token == ".":
-                    if start is not None:
-                        raise DescriptionError(f"{self.name}: {row} row ends inside a gate at column {column.index}")
                     continue
                 parts = token.split("|")
                 if start is None:
+                    if column.index > 0 and self.columns[column.index - 1].token(row) != ".":
+                        raise DescriptionError(f"{self.name}: {row} row starts inside a gate at column {column.index}")
                     start = column.x - end
-                    net = parts[0]
-                elif parts[0] != net and not self._gate_between(row, column):
-                    raise DescriptionError(
-                        f"{self.name}: {row} row joins {net} and {parts[0]} with no gate at column {column.index}")
                 if len(parts) == 2:
                     self.box("Activ", start, band[0], column.x + end, band[1])
                     start = column.x_right - end
                 net = parts[-1]
-                following = self.columns[column.index + 2] if column.index + 2 < len(self.columns) else None
+                following = diffusions[position + 1] if position + 1 < len(diffusions) else None
+                gate = self.columns[column.index + 1] if following is not None else None
                 if following is None or following.token(row) == ".":
-                    self.box("Activ", start, band[0], column.x + end, band[1])
+                    if gate is not None and gate.token(row) != ".":
+                        raise DescriptionError(f"{self.name}: {row} row ends inside a gate at column {gate.index}")
+                    self.box("Activ", start, band[0], (column.x_right or column.x) + end, band[1])
                     start = None
-
-    def _gate_between(self, row, column):
-        gate = self.columns[column.index - 1]
-        return gate.token(row) != "."
+                elif gate.token(row) == "." and following.token(row).split("|")[0] != net:
+                    # two nets across an empty gate column: two strips
+                    right = (column.x_right or column.x) + end
+                    if following.x - end - right < r.activ_space - 1e-9:
+                        raise DescriptionError(f"{self.name}: {row} row gap at column {gate.index} is too narrow")
+                    self.box("Activ", start, band[0], right, band[1])
+                    start = None
 
     def _gate_extent(self, column):
         """Lowest and highest y that the column's poly must reach."""

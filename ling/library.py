@@ -165,9 +165,110 @@ def ling_pg_1():
     )
 
 
+def ling_h_1():
+    # Approaching a Nanosecond, section 2.1: H = G3 + G2 + P2G1 + P2P1G0 in one
+    # stage, straight from the operand bits. The pull-down nests the terms as
+    # (A2|B2)&(A1&B1 | (A1|B1)&A0&B0); the pull-up is the mirror ladder, four
+    # high, every device in two fingers.
+    carry_in = parallel(series(parallel(fet("B1", 2), fet("A1", 2)), fet("A0", 2), fet("B0", 2)),
+                        series("A1", fet("B1", 2)))
+    pulldown = parallel(series("A3", "B3"), series("B2", "A2"),
+                        series(parallel(fet("A2", 2), fet("B2", 2)), carry_in))
+    pullup = series(parallel(fet("A3", 2), fet("B3", 2)),
+                    parallel(series(fet("A2", 2), fet("B2", 2)),
+                             series(parallel(fet("A2", 2), fet("B2", 2)),
+                                    parallel(series(fet("A1", 2), fet("B1", 2)),
+                                             series(parallel(fet("B1", 2), fet("A1", 2)),
+                                                    parallel(fet("A0", 2), fet("B0", 2)))))))
+    stages = [Stage("H_N", pulldown=pulldown, pullup=pullup)]
+
+    # Each input's fingers sit side by side. B2 and B1 each come in two groups,
+    # because their series and parallel devices share no node; Metal1 in the
+    # middle of the cell joins the groups. Empty N columns let the N row start
+    # a new strip without a break.
+    rows = Rows(
+        n=". . VSS B3 a A3 H_N . H_N B2 b . b A2 VSS . c A2 H_N A2 c B2 H_N B2 c B1 e B1 c A1 e A1 c "
+          "A1 d . d B1 VSS B1 d|f A0 e A0 f B0 VSS B0 f",
+        p="u B3 H_N B3 u A3 H_N A3 u|q B2 VDD B2 q A2 u A2 q|r A2 u A2 r B2 u B2 r B1 t B1 r A1 t A1 r|s "
+          "A1 r A1 s B1 VDD B1 s|t A0 VDD A0 t B0 VDD B0 t",
+    )
+    rows.routing = [
+        # supplies
+        *[wire("VSS", contact(column, "n_low"), (column, "vss")) for column in (2, 14, 38, 46)],
+        *[wire("VDD", contact(column, "p3", across=True), (column, "vdd")) for column in (10, 38, 42, 46)],
+
+        # output
+        wire("H_N", contact(2, "p1"), contact(6, "p1")),
+        wire("H_N", (track(3), "n_high"), contact(6, "n_high"), contact(18, "n_high"), contact(22, "n_high")),
+        pin("H_N", 3, "n_high", "p1"),
+
+        # pull-down nodes
+        wire("c", contact(16, "n_low"), contact(20, "n_low"), contact(24, "n_low"), contact(28, "n_low"),
+             contact(32, "n_low")),
+        wire("d", contact(36, "n_high"), contact(40, "n_high")),
+        wire("e", contact(26, "n_high"), contact(30, "n_high"), (33, "n_high"), (33, "m_low"), (42, "m_low"),
+             contact(42, "n_high")),
+        wire("f", contact(right(40), "n_low"), contact(44, "n_low"), contact(44, "n_high"), contact(48, "n_high")),
+
+        # pull-up nodes
+        wire("u", contact(0, "p3"), contact(4, "p3"), contact(8, "p3"), (8, "p2"), contact(14, "p2"),
+             contact(18, "p2"), contact(22, "p2")),
+        wire("q", contact(right(8), "p1"), contact(12, "p1"), contact(16, "p1")),
+        wire("r", contact(right(16), "p3"), contact(20, "p3"), contact(24, "p3"), contact(28, "p3"),
+             contact(32, "p3"), contact(34, "p3")),
+        wire("s", contact(right(32), "p2"), contact(36, "p2"), contact(40, "p2")),
+        wire("t", contact(26, "p1"), contact(30, "p1"), contact(right(40), "p1"), contact(44, "p1"),
+             contact(48, "p1")),
+
+        # inputs in poly
+        poly("B3", (1, "bar_p"), (3, "bar_p")),
+        poly("A3", (5, "bar_p"), (7, "bar_p")),
+        poly("B2", (9, "bar_p"), (11, "bar_p")),
+        poly("A2", (13, "bar_p"), (19, "bar_p")),
+        poly("B2", (21, "bar_p"), (23, "bar_p")),
+        poly("B1", (25, "bar_p"), (27, "bar_p")),
+        poly("A1", (29, "bar_p"), (35, "bar_p")),
+        poly("B1", (37, "bar_p"), (39, "bar_p")),
+        poly("A0", (41, "bar_p"), (43, "bar_p")),
+        poly("B0", (45, "bar_p"), (47, "bar_p")),
+
+        # gate contacts; the second groups of B2 and B1 join over A2 and A1
+        wire("B3", gate_contact(1, "m_low"), (track(1), "m_low")),
+        wire("A3", gate_contact(7, "m_low"), (track(4), "m_low")),
+        wire("B2", gate_contact(11, "m_low"), gate_contact(21, "m_low")),
+        wire("A2", gate_contact(17, "m_high")),
+        wire("B1", gate_contact(27, "m_high"), gate_contact(37, "m_high")),
+        wire("A1", (29, "m_low"), gate_contact(31, "m_low")),
+        wire("A0", gate_contact(43, "m_high")),
+        wire("B0", gate_contact(47, "m_low"), (track(30), "m_low")),
+        wire("A0", (43, "m_high"), (track(28), "m_high")),
+
+        # pins on the Metal2 tracks
+        pin("B3", 1, "m_pin", "m_high"),
+        pin("A3", 4, "m_pin", "m_high"),
+        pin("B2", 8, "m_pin", "m_high"),
+        pin("A2", 12, "mid", "p1"),
+        pin("B1", 17, "m_pin", "m_high"),
+        pin("A1", 19, "m_pin", 1.62),
+        pin("A0", 28, "m_pin", "m_high"),
+        pin("B0", 30, "m_pin", "m_high"),
+    ]
+    return Cell(
+        name="ling_h_1",
+        inputs=["A0", "B0", "A1", "B1", "A2", "B2", "A3", "B3"],
+        outputs={"H_N": "!(A3&B3 | A2&B2 | (A2|B2)&(A1&B1 | (A1|B1)&A0&B0))"},
+        stages=stages,
+        nmos_width=0.74,
+        pmos_width=1.12,
+        rows=rows,
+        about="Ling H of a 4-bit slice in one stage",
+    )
+
+
 CELLS = {
     "ling_pg_1": ling_pg_1,
     "ling_mand_1": ling_mand_1,
+    "ling_h_1": ling_h_1,
 }
 
 

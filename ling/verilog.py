@@ -17,7 +17,12 @@ def verilog(cell):
         lines.append(f"  input {name};")
     lines.append("")
     for name, tree in cell.trees.items():
-        lines.append(f"  assign {name} = {logic.to_verilog(tree)};")
+        expression = logic.to_verilog(tree)
+        if cell.legal:
+            # An input pair outside its legal states reads as X, so a
+            # miswired complement shows up in simulation.
+            expression = f"{logic.to_verilog(cell.legal_tree)} ? {expression} : 1'bx"
+        lines.append(f"  assign {name} = {expression};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

@@ -21,6 +21,7 @@ def test_stages_compute_the_function(name):
 def test_transistor_counts():
     assert len(cell("ling_pg_1").devices) == 18
     assert len(cell("ling_mand_1").devices) == 12
+    assert len(cell("ling_h_1").devices) == 24
 
 
 def test_unknown_cell_names_the_library():
