@@ -58,13 +58,13 @@ A design review of the plan came before any design work, and a second set of cas
    * - 8
      - Release 1 had no Liberty and no routed design, so ``logic`` could not pass and the first fault could not be caught.
      - medium
-     - Done: release 1 writes Liberty with functions, areas and measured pin capacitances.
-     - The CI run of release 1, whose ``signoff run`` ends OPEN with only ``arcs``, the Liberty tables and ``routed`` pending, and the ``mand_swap`` fault caught by ``logic``.
-     - 1
+     - Done: release 1 writes Liberty with functions, areas and measured pin capacitances. Release 2 places and routes a test block with every cell, in an R0 and an MX row between kit cells, as the ``[routed]`` design.
+     - The CI run of release 1, whose ``signoff run`` ends OPEN with only ``arcs``, the Liberty tables and ``routed`` pending, and the ``mand_swap`` fault caught by ``logic``. Since release 2, signoff ``routed`` on the test block.
+     - 1, 2
    * - 9
      - One 1.12 um finger per device makes the five-high PMOS stack five times ``inv_1``'s pull-up, against a rule of two.
      - medium
-     - Done: devices have several fingers. ``ling_mand_1`` folds each device of its NOR5 pull-up into three fingers, and ``ling_pg_1`` gives one device of each two-high stack a second finger.
+     - Done: devices have several fingers. ``ling_mand_1`` folds each device of its NOR5 pull-up into three fingers, ``ling_pg_1`` gives one device of each two-high stack a second finger, and ``ling_h_1`` puts every pull-up device and the pull-down devices of its four-high paths in two fingers.
      - ``tests/test_sizing.py`` computes each network's worst series resistance against ``inv_1`` and fails just past the factor of two.
      - 1
    * - 10

@@ -10,6 +10,7 @@ Each cell is described once in Python (`ling/library.py`): its pins and function
 |---|---|---|---|
 | `ling_pg_1` | `G_N = !(A&B)`, `T_N = !(A|B)`, `P = A^B` | 18 | 21 sites |
 | `ling_mand_1` | `Y = A & !B_N & !C_N & !D_N & !E_N` | 12 | 20 sites |
+| `ling_h_1` | `H_N = !(A3&B3 \| A2&B2 \| (A2\|B2)&(A1&B1 \| (A1\|B1)&A0&B0))` | 24 | 31 sites |
 
 The rest of the plan's cells, drives and the adder are listed in `signoff/pending` until they are built.
 
@@ -20,7 +21,7 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest.
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
 
@@ -31,8 +32,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `signoff`, the project's sign-off command | the machine (`/usr/local/bin/signoff`); the project does not install or change it |
 | IHP SG13G2 with `sg13g2_stdcell` and its ngspice models | `$PDK_ROOT/ihp-sg13g2` on the machine |
 | ngspice, KLayout, Magic and Netgen | the machine; signoff runs the last three |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the machine (`$FLOW_HOME`, default `/opt/orfs/flow`) |
 | Python 3.11, GNU make, patch | the machine; `.ci/run` installs make and patch with apt where they are missing |
-| `klayout`, `c4m-pdk-ihpsg13g2` (with PDKMaster), `pytest` | PyPI, pinned in `requirements.txt` |
+| `klayout`, `c4m-pdk-ihpsg13g2` (with PDKMaster), `z3-solver`, `pytest` | PyPI, pinned in `requirements.txt` |
 
 ## Layout
 
@@ -42,6 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `cells/` | generated schematics |
 | `lef/`, `lib/`, `verilog/` | generated views, committed |
 | `signoff/` | `ling.toml`, the locked `ling.limits.toml`, `pending` |
+| `flow/` | ORFS configuration and the netlist writer of the routed test block |
 | `tests/` | pytest tests, `faults/` (deliberate test bugs as patches) |
 | `doc/` | design notes, the flexcell study and the design review table |
 

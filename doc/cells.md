@@ -1,10 +1,18 @@
-# Cells of the first release
+# Cells
 
 ## ling_pg_1
 
 `ling_pg_1` forms the bit generate `G_N = !(A&B)`, the bit transmit `T_N = !(A|B)` and the propagate `P = A^B` of one operand bit, as gates 10 to 13 of figure 6 in "Approaching a Nanosecond", section 3. The XOR has its own first stage, an inner NOR2 that drives only the AOI21 of `P`, so a load on `G_N` or `T_N` does not slow `P`.
 
 The four stages share both inputs, and three outputs must cross them between the rows. So `A` runs in poly under the NMOS row and `B` in poly over the PMOS row, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 23 fingers.
+
+## ling_h_1
+
+`ling_h_1` forms `H_N = !(A3&B3 | A2&B2 | (A2|B2)&(A1&B1 | (A1|B1)&A0&B0))`, the complement of Ling's H of a 4-bit slice, in one stage straight from the eight operand bits ("Approaching a Nanosecond", section 2.1). The paper builds H from NOR gates 1 to 8 and their WIRE-OR; the CMOS cell is one complex stage.
+
+The pull-down nests the terms. `A3&B3` and `A2&B2` are single-finger stacks from `H_N` to `VSS`, and `(A2|B2)` leads to the inner node that feeds `A1&B1` (one and two fingers) and the chain `(A1|B1)&A0&B0` (two fingers each). The pull-up is the mirror ladder, four devices high, every device in two fingers. Each network's worst series resistance is twice that of `sg13g2_inv_1` at most, which `tests/test_sizing.py` checks. The cell has 24 devices in 43 fingers and is 31 sites wide.
+
+Every input's fingers stand side by side, with one exception each for `B2` and `B1`: their series and parallel devices share no node, so each comes in two groups that a Metal1 wire in the middle of the cell joins. Empty N columns let the N row start a new strip without a break (`Rows` allows a net change across a gate column that one row leaves empty). The N row has only two contact tracks, so the order of the columns was chosen for routability: a maze search over diffusion orders, run while the cell was designed and not kept in the project, found orders in which every N and P net fits on the contact tracks and one middle track. The inputs `A2` and `A1` have the shortest pins (about 0.6 um and 0.3 um), since the `B2` and `B1` joins run above or below them.
 
 ## ling_mand_1
 
@@ -14,11 +22,12 @@ The NOR5 pull-up is a five-high stack. Each of its devices folds into three 1.12
 
 ## Figures
 
-Areas are the cells' boundaries. Pin capacitances are from `make views` on the netlists that `signoff extract` writes, at `typ_1p20V_25C`, by charge over swing with one sensitising side state. signoff's `arcs` check simulated the same pins again in the CI run of this release and found each within its factor of 1.35.
+Areas are the cells' boundaries. Pin capacitances are from `make views` on the netlists that `signoff extract` writes, at `typ_1p20V_25C`, by charge over swing with one sensitising side state, the first that the transistors show. In a `make` run on a clean clone of this release, signoff's `arcs` check simulated every pin again and found each within its factor of 1.35. For `ling_h_1` our figures lie at the top of the range of signoff's side states (for `A3`, 2.96 to 4.80 fF against our 4.80 fF).
 
 | Cell | Sites | Area (um2) | Pin capacitance (fF) |
 |---|---|---|---|
 | `ling_pg_1` | 21 | 38.10 | A 10.4, B 12.9 |
 | `ling_mand_1` | 20 | 36.29 | A 3.2, B_N 5.7, C_N 5.7, D_N 5.7, E_N 6.1 |
+| `ling_h_1` | 31 | 56.25 | A0 5.5, B0 5.5, A1 10.2, B1 11.7, A2 10.3, B2 11.3, A3 4.8, B3 4.4 |
 
 For `ling_pg_1`, signoff's own runs gave 12.5 to 12.8 fF on `A`, 18% above our figure, where ours uses the state `B = 0` only. The characterisation release measures the side states as signoff does.
