@@ -12,12 +12,14 @@ The driver of the first input abuts the ling instance on its left and the kit ce
 
 | Row | Orientation | Left neighbour | Ling instance | Right neighbour |
 |---|---|---|---|---|
-| 0 | R0 | `sg13g2_buf_1` | `mand_1_r0` (`ling_mand_1`) | `sg13g2_inv_1` |
-| 1 | MX | `sg13g2_inv_1` | `mand_1_mx` (`ling_mand_1`) | `sg13g2_buf_1` |
-| 2 | R0 | `sg13g2_buf_1` | `pg_1_r0` (`ling_pg_1`) | `sg13g2_inv_1` |
-| 3 | MX | `sg13g2_inv_1` | `pg_1_mx` (`ling_pg_1`) | `sg13g2_buf_1` |
+| 0 | R0 | `sg13g2_buf_1` | `h_1_r0` (`ling_h_1`) | `sg13g2_inv_1` |
+| 1 | MX | `sg13g2_inv_1` | `h_1_mx` (`ling_h_1`) | `sg13g2_buf_1` |
+| 2 | R0 | `sg13g2_buf_1` | `mand_1_r0` (`ling_mand_1`) | `sg13g2_inv_1` |
+| 3 | MX | `sg13g2_inv_1` | `mand_1_mx` (`ling_mand_1`) | `sg13g2_buf_1` |
+| 4 | R0 | `sg13g2_buf_1` | `pg_1_r0` (`ling_pg_1`) | `sg13g2_inv_1` |
+| 5 | MX | `sg13g2_inv_1` | `pg_1_mx` (`ling_pg_1`) | `sg13g2_buf_1` |
 
-With these two cells the block has 26 logic instances (4 ling, 11 buffers, 11 inverters), 5 input and 4 output ports.
+With these three cells the block has 46 logic instances (6 ling, 20 buffers, 20 inverters), 8 input and 4 output ports.
 
 ## Running it
 
@@ -50,7 +52,9 @@ The platform's power grid needs a core at least 53.6 um wide and high for its To
 
 | Run | Time | Result |
 |---|---|---|
-| `make block` with `ling_pg_1` and `ling_mand_1` | 47 s | 0 routing violations, 0 antenna violations, 911 instances with fill; the check finds all 12 planned instances in place |
+| `make block` with `ling_pg_1` and `ling_mand_1`, 8 cores | 47 s | 0 routing violations, 0 antenna violations, 911 instances with fill; the check finds all 12 planned instances in place |
 | `signoff run signoff/ling.toml --only routed` on that block | 9 s | both cells used as drawn, KLayout DRC clean, LVS 126 devices match |
+| `make block` with `ling_h_1` added, in `.ci/run` on a clean clone under `taskset -c 0,1` | 36 s | 0 routing violations, 0 antenna violations, 872 instances with fill; the check finds all 18 planned instances in place |
+| `routed` in the same CI run | 35 s | all three cells used as drawn, KLayout DRC clean, LVS 228 devices match |
 
-Two runs from an empty `build/block/` wrote the same database at every step.
+Two runs from an empty `build/block/`, with the first two cells, wrote the same database at every step.
