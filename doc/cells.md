@@ -14,6 +14,12 @@ The pull-down nests the terms. `A3&B3` and `A2&B2` are single-finger stacks from
 
 Every input's fingers stand side by side, with one exception each for `B2` and `B1`: their series and parallel devices share no node, so each comes in two groups that a Metal1 wire in the middle of the cell joins. Empty N columns let the N row start a new strip without a break (`Rows` allows a net change across a gate column that one row leaves empty). The N row has only two contact tracks, so the order of the columns was chosen for routability: a maze search over diffusion orders, run while the cell was designed and not kept in the project, found orders in which every N and P net fits on the contact tracks and one middle track. The inputs `A2` and `A1` have the shortest pins (about 0.6 um and 0.3 um), since the `B2` and `B1` joins run above or below them.
 
+## ling_sumsel_1, not drawn yet
+
+`ling_sumsel_1` is to select the sum of bit 3, `S = E ^ (G | !T_N & C)`, with the slice carry in both polarities, as gates 20 to 23 of figure 2 do ("Approaching a Nanosecond", section 2.3). The circuit in `tests/test_sum_select.py` is one complex stage on `E`, `G`, `T`, `C`, `NEG`, `T_N` and `C_N`, where an inner NOR2 gives `NEG = !(E|G)` in place of the two inverters `EN` and `GN`, and an inner inverter gives `T`. The carry reaches `S` through one stage, `E`, `G` and `T_N` through two. The test shows by switch level that the transistors give the function on all 16 legal inputs, that the networks meet the sizing rule, and that the Verilog model gives X where `C` equals `C_N`.
+
+The layout is the open part. The two inner gates, their inputs and their outputs tie the column blocks of all seven gate nets into one cycle, so one net must run across the cell, and the N row has only two contact tracks. The searches over column orders that we ran in this release found no order whose nets fit the N and P tracks and the two middle tracks together.
+
 ## ling_mand_1
 
 `ling_mand_1` is the special AND of section 3, `Y = A & !B_N & !C_N & !D_N & !E_N`. An inverter on `A` feeds a NOR5, so `A` is the slow input, as the level-shifted input is in the paper.
