@@ -46,10 +46,10 @@ $(VIEWS): $(EXTRACTED)
 	$(RUN) -m ling.generate views --workers $(WORKERS)
 	touch $@
 
-# the routed test block, by OpenROAD-flow-scripts in its own folder
+# the routed test block, by OpenROAD-flow-scripts in its own folder, on the views just written
 block: $(BLOCK)
 
-$(BLOCK): $(DRAWN) $(wildcard lef/*.lef lib/*.lib flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
+$(BLOCK): $(VIEWS) $(wildcard lef/*.lef lib/*.lib flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 	rm -rf build/block
 	$(RUN) -m flow.test_block write build/block
 	cd build/block && $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
