@@ -43,6 +43,7 @@ class GateContact:
     column: object
     track: object
     shift: float = 0.0              # pad offset in x, to clear a neighbour
+    across: bool = False            # end cap across the wire, not along it
 
 
 def wire(net, *points, width=None):
@@ -61,8 +62,8 @@ def contact(column, track, across=False):
     return Contact(column, track, across)
 
 
-def gate_contact(column, track, shift=0.0):
-    return GateContact(column, track, shift)
+def gate_contact(column, track, shift=0.0, across=False):
+    return GateContact(column, track, shift, across)
 
 
 def track(k):
@@ -128,7 +129,12 @@ class CellLayout:
         columns = []
         for index, (n, p) in enumerate(zip(n_tokens, p_tokens)):
             kind = "gate" if index % 2 else "diffusion"
-            if kind == "gate" and n == "." and p == ".":
+            if "-" in (n, p) and (kind != "gate" or (n, p) != ("-", "-")):
+                raise DescriptionError(f"{self.name}: column {index} is free for routing in one row only")
+            if n == "-":
+                # a column left free for routing; both rows break here
+                n = p = "."
+            elif kind == "gate" and n == "." and p == ".":
                 raise DescriptionError(f"{self.name}: gate column {index} has no gate")
             if kind == "gate" and ("|" in n or "|" in p):
                 raise DescriptionError(f"{self.name}: column {index} is a gate and cannot break")
@@ -455,6 +461,10 @@ class CellLayout:
             pad = half + r.poly_contact_enclosure
             self.box("Cont", x - half, y - half, x + half, y + half)
             self.box("GatPoly", x + point.shift - pad, y - pad, x + point.shift + pad, y + pad)
+            if point.across:
+                cap = half + r.metal1_endcap
+                self.box("Metal1", x - cap, y - half, x + cap, y + half)
+                return x, y, False
             return x, y, True
         x_reference, y_reference = point
         return self.x_of(x_reference), self.y_of(y_reference), False
