@@ -173,4 +173,47 @@ library (ling_slow_1p08V_125C) {
       max_capacitance : 0.3;
     }
   }
+  cell (ling_sumsel_1) {
+    area : 68.9472;
+    pin (E) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00567816;
+      rise_capacitance : 0.00552856;
+      fall_capacitance : 0.00582777;
+    }
+    pin (G) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00704385;
+      rise_capacitance : 0.00709492;
+      fall_capacitance : 0.00699278;
+    }
+    pin (T_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00841828;
+      rise_capacitance : 0.00844586;
+      fall_capacitance : 0.00839069;
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00603953;
+      rise_capacitance : 0.00613595;
+      fall_capacitance : 0.00594311;
+    }
+    pin (C_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00526936;
+      rise_capacitance : 0.00532272;
+      fall_capacitance : 0.005216;
+    }
+    pin (S) {
+      direction : "output";
+      function : "(E^(G|(!T_N&C)))";
+      max_capacitance : 0.3;
+    }
+  }
 }

@@ -173,4 +173,47 @@ library (ling_typ_1p20V_25C) {
       max_capacitance : 0.3;
     }
   }
+  cell (ling_sumsel_1) {
+    area : 68.9472;
+    pin (E) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00587056;
+      rise_capacitance : 0.00573956;
+      fall_capacitance : 0.00600157;
+    }
+    pin (G) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00735043;
+      rise_capacitance : 0.00744063;
+      fall_capacitance : 0.00726022;
+    }
+    pin (T_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00870875;
+      rise_capacitance : 0.00873617;
+      fall_capacitance : 0.00868133;
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00629389;
+      rise_capacitance : 0.00638826;
+      fall_capacitance : 0.00619953;
+    }
+    pin (C_N) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00544765;
+      rise_capacitance : 0.00550087;
+      fall_capacitance : 0.00539444;
+    }
+    pin (S) {
+      direction : "output";
+      function : "(E^(G|(!T_N&C)))";
+      max_capacitance : 0.3;
+    }
+  }
 }

@@ -265,10 +265,118 @@ def ling_h_1():
     )
 
 
+def ling_sumsel_1():
+    # Approaching a Nanosecond, section 2.3, equation 5: S = E ^ (G | T & C),
+    # with the carry in both polarities so that no carry edge passes an
+    # inverter. NEG = !(E|G) stands for EN & GN, and T = !T_N; both are formed
+    # inside from the early inputs.
+    stages = [
+        Stage("T", pulldown="T_N", pullup="T_N"),
+        Stage("NEG", pulldown=parallel("G", "E"), pullup=series("E", "G")),
+        Stage("S",
+              pulldown=parallel(series(fet("E", 2), parallel("G", series(fet("T", 2), fet("C", 2)))),
+                                series(fet("NEG", 2), parallel("T_N", "C_N"))),
+              pullup=series(parallel("NEG", series(fet("C_N", 2), fet("T_N", 2))),
+                            parallel("E", series(parallel(fet("T", 2), fet("C", 2)), fet("G", 2))))),
+    ]
+
+    # T_N runs in poly under the NMOS row, from the inverter at the left end to
+    # the complex gate. That narrows the NMOS row to 0.64 um, so E and NEG take
+    # two fingers. Every column keeps 0.4 um from the previous one, which leaves
+    # a Metal1 track beside each contact. Besides the named tracks, Metal1 runs
+    # under the NMOS row and just under the PMOS row.
+    under = 0.52
+    upper = 1.91
+    rows = Rows(
+        n="VSS T_N T - VSS C y T x T y C VSS G x . x E S E x - VSS G NEG E VSS|S NEG z|VSS T_N z . z NEG S "
+          ". . . VSS C_N z",
+        p="VDD T_N T - m C g|m T g T m C g G VDD G g . VDD E m - VDD G pn E NEG|m NEG S|m T_N h T_N m . S "
+          "C_N h C_N S . .",
+        channel_n=True,
+        space={column: 0.40 for column in range(1, 41)},
+    )
+    rows.routing = [
+        # supplies
+        *[wire("VSS", contact(column, "n_low", across=True), (column, "vss"))
+          for column in (0, 4, 12, 22, 26, right(28), 38)],
+        *[wire("VDD", contact(column, "p3", across=True), (column, "vdd")) for column in (0, 14, 18, 22)],
+
+        # inputs
+        poly("T_N", (1, "channel_n"), (29, "channel_n")),
+        poly("T_N", (29, "bar_p"), (31, "bar_p")),
+        wire("T_N", gate_contact(1, "m_low", across=True)),
+        wire("C", gate_contact(5, "m_low", across=True), gate_contact(11, "m_low", across=True)),
+        poly("G", (13, "bar_p"), (15, "bar_p")),
+        wire("G", gate_contact(13, "m_low", across=True), gate_contact(15, "m_low", across=True),
+             gate_contact(23, "m_low", across=True)),
+        poly("E", (17, "bar_n"), (19, "bar_n")),
+        wire("E", gate_contact(17, upper, across=True), gate_contact(19, upper, across=True),
+             gate_contact(25, upper, across=True)),
+        poly("C_N", (35, "bar_p"), (37, "bar_p")),
+        wire("C_N", gate_contact(35, "m_low", across=True), gate_contact(37, "m_low", across=True),
+             gate_contact(39, "m_low", across=True)),
+
+        # inner inverter, T
+        poly("T", (7, "bar_p"), (9, "bar_p")),
+        wire("T", contact(2, "p1", across=True), (3, "p1"), (3, upper), gate_contact(7, upper, across=True)),
+        wire("T", contact(2, "n_low", across=True), (3, "n_low"), (3, "n_high"), (4, "n_high"), (4, upper)),
+
+        # inner NOR, NEG
+        wire("NEG", contact(24, "n_low", across=True), contact(24, "n_high", across=True), (24, "m_low"),
+             (26, "m_low"), contact(26, "p1", across=True)),
+        wire("NEG", (26, upper), gate_contact(27, upper, across=True), (27, "p2"), (right(28), "p2"),
+             (right(28), "p1"), (29, "p1"), (29, upper), gate_contact(33, upper, across=True)),
+
+        # output
+        wire("S", contact(18, "n_low", across=True), (21, "n_low"), (21, "n_high"), (23, "n_high"), (23, under),
+             (25, under), (25, "n_high"), contact(right(26), "n_high", across=True), (27, "n_high"),
+             (27, "m_low"), (34, "m_low")),
+        wire("S", (28, "m_low"), contact(28, "p1", across=True)),
+        wire("S", contact(34, "n_high", across=True), contact(34, "p1", across=True), contact(38, "p1", across=True)),
+        pin("S", 35, 1.84, 3.37),
+
+        # pull-down nodes
+        wire("x", contact(8, "n_high", across=True), contact(14, "n_high", across=True),
+             contact(16, "n_high", across=True), contact(20, "n_high", across=True)),
+        wire("y", contact(6, "n_low", across=True), contact(10, "n_low", across=True)),
+        wire("z", contact(28, "n_low", across=True), contact(28, "n_high", across=True),
+             contact(30, "n_high", across=True), (31, "n_high"), (31, "n_low"), contact(32, "n_low", across=True),
+             (37, "n_low"), (37, "n_high"), contact(40, "n_high", across=True)),
+
+        # pull-up nodes
+        wire("g", contact(6, "p1", across=True), contact(8, "p1", across=True), contact(12, "p1", across=True),
+             contact(16, "p1", across=True)),
+        wire("h", contact(30, "p1", across=True), (33, "p1"), (33, "p2"), contact(36, "p2", across=True)),
+        wire("m", contact(4, "p1", across=True), (5, "p1"), (5, "p2"), contact(right(6), "p2", across=True),
+             contact(10, "p2", across=True), contact(20, "p2", across=True), contact(right(26), "p2", across=True),
+             contact(right(26), "p3", across=True), contact(right(28), "p3", across=True),
+             contact(32, "p3", across=True)),
+
+        # pins on the Metal2 tracks
+        pin("E", 16, 1.84, 2.47),
+        pin("G", 12, 1.47, 2.06),
+        pin("T_N", 1, 1.13, 2.88),
+        pin("C", 9, 1.47, 2.06),
+        pin("C_N", 33, 1.13, 2.06),
+    ]
+    return Cell(
+        name="ling_sumsel_1",
+        inputs=["E", "G", "T_N", "C", "C_N"],
+        outputs={"S": "E^(G|!T_N&C)"},
+        stages=stages,
+        nmos_width=0.64,
+        pmos_width=1.12,
+        rows=rows,
+        legal="C^C_N",
+        about="sum select of bit 3, carry in both polarities",
+    )
+
+
 CELLS = {
     "ling_pg_1": ling_pg_1,
     "ling_mand_1": ling_mand_1,
     "ling_h_1": ling_h_1,
+    "ling_sumsel_1": ling_sumsel_1,
 }
 
 

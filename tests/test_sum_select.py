@@ -1,27 +1,13 @@
 from ling import logic
-from ling.cell import Cell
 from ling.checks import check_sizing
-from ling.network import Stage, fet, parallel, series
+from ling.library import cell as load_cell
 from ling.proofs import prove_model
 from ling.verilog import verilog
 from test_proofs import TABLE
 
 
 def sum_select():
-    # The single-stage form of ling_sumsel, not drawn yet. NEG = !(E|G) stands
-    # for EN&GN, so E and G need one inner gate between them.
-    stages = [
-        Stage("NEG", pulldown=parallel("E", "G"), pullup=series("E", "G")),
-        Stage("T", pulldown="T_N", pullup="T_N"),
-        Stage("S",
-              pulldown=parallel(series("E", parallel("G", series(fet("T", 2), fet("C", 2)))),
-                                series("NEG", parallel("T_N", "C_N"))),
-              pullup=series(parallel("E", series(fet("G", 2), parallel(fet("T", 2), fet("C", 2)))),
-                            parallel("NEG", series(fet("T_N", 2), fet("C_N", 2))))),
-    ]
-    return Cell(name="ling_sumsel_1", inputs=["E", "G", "T_N", "C", "C_N"], outputs={"S": "E^(G|!T_N&C)"},
-                stages=stages, nmos_width=0.74, pmos_width=1.12, rows=None, legal="C^C_N",
-                about="sum select of bit 3, carry in both polarities")
+    return load_cell("ling_sumsel_1")
 
 
 def test_the_transistors_compute_the_function_on_legal_inputs():
@@ -34,6 +20,15 @@ def test_the_transistors_compute_the_function_on_legal_inputs():
 
 def test_the_networks_meet_the_sizing_rule():
     check_sizing(sum_select())
+
+
+def test_no_carry_edge_passes_an_inner_stage():
+    cell = sum_select()
+    inner = {stage.output for stage in cell.stages} - set(cell.outputs)
+    for stage in cell.stages:
+        if stage.output in inner:
+            assert not {"C", "C_N"} & {device.gate for device in cell.devices if device.drain == stage.output
+                                       or device.source == stage.output}, stage.output
 
 
 def test_the_model_gives_x_where_c_equals_c_n():
