@@ -17,7 +17,7 @@ A design review of the plan came before any design work, and a second set of cas
      - The sum cells are non-unate in every input. With a single-rail carry, ``S = E ^ (G | T&C)`` waits for an internal inverter in half of all operand states, and arcs given to ``E`` alone leave "C rise to S fall" missing.
      - high
      - Every arc's sense and ``when`` come from the function. ``ling_sumsel`` and ``ling_sum0`` take the carry in both polarities and are declared with ``legal = "C ^ C_N"``.
-     - signoff ``liberty`` and ``arcs`` on the sum cells; the stage-depth test of the adder. Rows ``cell:ling_sumsel_1`` and ``cell:ling_sum0_1``.
+     - signoff ``logic`` runs ``ling_sumsel_1`` with its ``legal`` line today; ``liberty`` and ``arcs`` on the sum cells once they have timing; the stage-depth test of the adder. Rows ``ling:arcs``, ``ling:liberty:*/complete`` and ``cell:ling_sum0_1``.
      - 2, 4
    * - 2
      - Characterisation of 19 cells at 25 points and 2 corners, with a search over up to 240 side states, comes to about 36 minutes on 2 cores and CI to about 77.
@@ -64,9 +64,9 @@ A design review of the plan came before any design work, and a second set of cas
    * - 9
      - One 1.12 um finger per device makes the five-high PMOS stack five times ``inv_1``'s pull-up, against a rule of two.
      - medium
-     - Done: devices have several fingers. ``ling_mand_1`` folds each device of its NOR5 pull-up into three fingers, ``ling_pg_1`` gives one device of each two-high stack a second finger, and ``ling_h_1`` puts every pull-up device and the pull-down devices of its four-high paths in two fingers.
+     - Done: devices have several fingers. ``ling_mand_1`` folds each device of its NOR5 pull-up into three fingers, ``ling_pg_1`` gives one device of each two-high stack a second finger, ``ling_h_1`` puts every pull-up device and the pull-down devices of its four-high paths in two fingers, and ``ling_sumsel_1`` gives two fingers to every device on its four-high pull-up paths and on its three-high pull-down paths, whose NMOS row is 0.64 um wide.
      - ``tests/test_sizing.py`` computes each network's worst series resistance against ``inv_1`` and fails just past the factor of two.
-     - 1
+     - 1, 2
    * - 10
      - The template drew nSD over the VDD tap, which no kit cell does.
      - low
@@ -76,8 +76,8 @@ A design review of the plan came before any design work, and a second set of cas
    * - 11
      - No check sees a wrongly wired ``C_N``. The models ignore ``C_N``, so a netlist that ties ``C_N`` of a sum cell to ``D[4]`` instead of ``DN[4]`` passes z3, Icarus, LVS and ``logic`` while the real cell never rises.
      - high
-     - Not built yet. The sum cells' Verilog models are to give X whenever ``C`` equals ``C_N``, and a z3 proof is to show ``C_N = !C`` at every sum-cell instance of the block.
-     - Rows ``cell:ling_sumsel_1``, ``cell:ling_sum0_1`` and ``proof:carry-pairs``.
+     - In part. The Verilog model of ``ling_sumsel_1`` gives X whenever ``C`` equals ``C_N``. The model of ``ling_sum0`` and a z3 proof of ``C_N = !C`` at every sum-cell instance of the block are not built yet.
+     - ``tests/test_sum_select.py`` proves the X model with z3 and refutes a model without the pair. Rows ``cell:ling_sum0_1`` and ``proof:carry-pairs``.
      - 2, 4, 6
    * - 12
      - ``kit_add32`` loads our Liberty and LEF, so mapping or timing repair may place ``ling_lac3a`` or ``ling_drv_4`` in the reference, and the comparison is ling against a mixture.
@@ -86,4 +86,4 @@ A design review of the plan came before any design work, and a second set of cas
      - Row ``block:kit_add32``.
      - 6
 
-Cases 11 and 12 could not be simulated in this release, since neither the sum cells nor the reference adder exist yet.
+Cases 11 and 12 could not be simulated in this release, since the adder and its reference do not exist yet.

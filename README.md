@@ -11,6 +11,7 @@ Each cell is described once in Python (`ling/library.py`): its pins and function
 | `ling_pg_1` | `G_N = !(A&B)`, `T_N = !(A|B)`, `P = A^B` | 18 | 21 sites |
 | `ling_mand_1` | `Y = A & !B_N & !C_N & !D_N & !E_N` | 12 | 20 sites |
 | `ling_h_1` | `H_N = !(A3&B3 \| A2&B2 \| (A2\|B2)&(A1&B1 \| (A1\|B1)&A0&B0))` | 24 | 31 sites |
+| `ling_sumsel_1` | `S = E ^ (G \| !T_N & C)`, with `C_N = !C` | 20 | 38 sites |
 
 The rest of the plan's cells, drives and the adder are listed in `signoff/pending` until they are built.
 

@@ -18,8 +18,10 @@ The driver of the first input abuts the ling instance on its left and the kit ce
 | 3 | MX | `sg13g2_inv_1` | `mand_1_mx` (`ling_mand_1`) | `sg13g2_buf_1` |
 | 4 | R0 | `sg13g2_buf_1` | `pg_1_r0` (`ling_pg_1`) | `sg13g2_inv_1` |
 | 5 | MX | `sg13g2_inv_1` | `pg_1_mx` (`ling_pg_1`) | `sg13g2_buf_1` |
+| 6 | R0 | `sg13g2_buf_1` | `sumsel_1_r0` (`ling_sumsel_1`) | `sg13g2_inv_1` |
+| 7 | MX | `sg13g2_inv_1` | `sumsel_1_mx` (`ling_sumsel_1`) | `sg13g2_buf_1` |
 
-With these three cells the block has 46 logic instances (6 ling, 20 buffers, 20 inverters), 8 input and 4 output ports.
+With the four cells of release 2 the block has 60 logic instances (8 ling, 25 buffers, 27 inverters), 8 input and 2 output ports.
 
 ## Running it
 
