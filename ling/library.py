@@ -283,8 +283,9 @@ def ling_sumsel_1():
     # T_N runs in poly under the NMOS row, from the inverter at the left end to
     # the complex gate. That narrows the NMOS row to 0.64 um, so E and NEG take
     # two fingers. Every column keeps 0.4 um from the previous one, which leaves
-    # a Metal1 track beside each contact. Besides the named tracks, Metal1 runs
-    # under the NMOS row and just under the PMOS row.
+    # a Metal1 track beside each contact. Two tracks are not named ones: one
+    # under the NMOS row, and one 0.34 um above m_low, since m_high would come
+    # too close to it.
     under = 0.52
     upper = 1.91
     rows = Rows(

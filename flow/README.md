@@ -58,5 +58,7 @@ The platform's power grid needs a core at least 53.6 um wide and high for its To
 | `signoff run signoff/ling.toml --only routed` on that block | 9 s | both cells used as drawn, KLayout DRC clean, LVS 126 devices match |
 | `make block` with `ling_h_1` added, in `.ci/run` on a clean clone under `taskset -c 0,1` | 36 s | 0 routing violations, 0 antenna violations, 872 instances with fill; the check finds all 18 planned instances in place |
 | `routed` in the same CI run | 35 s | all three cells used as drawn, KLayout DRC clean, LVS 228 devices match |
+| `make block` with `ling_sumsel_1` added, in `.ci/run` on a clean clone under `taskset -c 0,1` | 48 s | 0 routing violations, 0 antenna violations, 828 instances with fill; the check finds all 24 planned instances in place |
+| `routed` in the same CI run | 37 s | all four cells used as drawn, KLayout DRC clean, LVS 302 devices match |
 
 Two runs from an empty `build/block/`, with the first two cells, wrote the same database at every step.
