@@ -20,7 +20,7 @@ Every input's fingers stand side by side, with one exception each for `B2` and `
 
 `T_N` runs in poly under the NMOS row, from the inverter at the left end to the complex gate, which narrows the NMOS row to 0.64 um. `E` and `NEG` take two fingers there, and every network stays within twice the series resistance of `sg13g2_inv_1`. Each column keeps 0.4 um from the one before, so that a Metal1 track passes beside every contact, and Metal1 also runs under the NMOS row and just under the PMOS row. For this cell the generator learnt two things: a column left free for routing, where both rows break (`-` in both rows), and gate contacts with their Metal1 end caps across the wire.
 
-The column order and the routing come from a search that we ran while the cell was designed and did not keep in the project: random column orders of the complex gate, with the inverter at the left end and the NOR2 between its two halves, each routed by a negotiated-congestion router on a grid of columns and Metal1 tracks. Orders with two or three crossings left were common, and a routing track beside every diffusion column cleared them. The cell has 20 devices in 29 fingers and is 38 sites wide, wider than `ling_h_1` because of that routing room. Its pins `E`, `G` and `C` are 0.59 to 0.63 um long.
+The column order and the routing come from a search that we ran while the cell was designed and did not keep in the project: random column orders of the complex gate, with the inverter at the left end and the NOR2 between its two halves, each routed by a negotiated-congestion router on a grid of columns and Metal1 tracks. The best orders still left two or three crossings. With a routing track beside every diffusion column, four of the nine best routed completely, and we drew the one in which the router also found room for every pin. The cell has 20 devices in 29 fingers and is 38 sites wide, wider than `ling_h_1` because of that routing room. Its pins `E`, `G` and `C` are 0.59 to 0.63 um long.
 
 ## ling_mand_1
 
