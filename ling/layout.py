@@ -130,7 +130,8 @@ class CellLayout:
         for index, (n, p) in enumerate(zip(n_tokens, p_tokens)):
             kind = "gate" if index % 2 else "diffusion"
             if "-" in (n, p) and (kind != "gate" or (n, p) != ("-", "-")):
-                raise DescriptionError(f"{self.name}: column {index} is free for routing in one row only")
+                raise DescriptionError(f"{self.name}: column {index} is free for routing, which only a gate column "
+                                       f"in both rows can be")
             if n == "-":
                 # a column left free for routing; both rows break here
                 n = p = "."
@@ -449,8 +450,7 @@ class CellLayout:
             x, y = self.x_of(point.column), self.y_of(point.track)
             self.box("Cont", x - half, y - half, x + half, y + half)
             if point.across:
-                cap = half + r.metal1_endcap
-                self.box("Metal1", x - cap, y - half, x + cap, y + half)
+                self._cap_across(x, y)
                 return x, y, False
             return x, y, True
         if isinstance(point, GateContact):
@@ -462,12 +462,16 @@ class CellLayout:
             self.box("Cont", x - half, y - half, x + half, y + half)
             self.box("GatPoly", x + point.shift - pad, y - pad, x + point.shift + pad, y + pad)
             if point.across:
-                cap = half + r.metal1_endcap
-                self.box("Metal1", x - cap, y - half, x + cap, y + half)
+                self._cap_across(x, y)
                 return x, y, False
             return x, y, True
         x_reference, y_reference = point
         return self.x_of(x_reference), self.y_of(y_reference), False
+
+    def _cap_across(self, x, y):
+        half = self.rules.contact_size / 2
+        cap = half + self.rules.metal1_endcap
+        self.box("Metal1", x - cap, y - half, x + cap, y + half)
 
     def _draw_wire(self, element):
         r = self.rules

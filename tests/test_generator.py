@@ -22,6 +22,7 @@ def test_transistor_counts():
     assert len(cell("ling_pg_1").devices) == 18
     assert len(cell("ling_mand_1").devices) == 12
     assert len(cell("ling_h_1").devices) == 24
+    assert len(cell("ling_sumsel_1").devices) == 20
 
 
 def test_unknown_cell_names_the_library():

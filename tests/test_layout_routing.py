@@ -24,8 +24,13 @@ def test_a_free_column_breaks_both_rows_and_has_no_gate():
 
 
 def test_a_column_free_in_one_row_only_fails():
-    with pytest.raises(DescriptionError, match="one row only"):
+    with pytest.raises(DescriptionError, match="only a gate column"):
         two_inverters(p="VDD A Y C Z B VDD")
+
+
+def test_a_diffusion_column_cannot_be_free():
+    with pytest.raises(DescriptionError, match="only a gate column"):
+        two_inverters(n="VSS A - . Z B VSS", p="VDD A - . Z B VDD")
 
 
 def test_a_gate_contact_across_its_wire_is_wider_than_tall():
