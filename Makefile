@@ -16,7 +16,7 @@ DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog
 
-.PHONY: all venv cells extract views update-views block pins signoff test clean
+.PHONY: all venv cells extract views update-views block pins pins-platform signoff test clean
 
 all: signoff
 
@@ -67,6 +67,13 @@ $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 # pin access on the routed block, as signoff's bench pins runs it
 pins: $(BLOCK)
 	$(RUN) -m flow.pin_access --threads $(WORKERS)
+
+# the same, and again under the platform's own track file at every phase;
+# about 20 minutes on 6 cores, so CI leaves it out
+PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+
+pins-platform: $(BLOCK)
+	$(RUN) -m flow.pin_access --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
 
 signoff: $(VIEWS) $(BLOCK)
 	$(SIGNOFF) run signoff/ling.toml

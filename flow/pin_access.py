@@ -1,15 +1,18 @@
 """Pin access on the routed test block, counted from OpenROAD's own pin-access analysis.
 
-A point counts when its via goes up to Metal2 and its x lies on a Metal2 track
-of the cell, as the architecture's Pin access section defines it.
+A point counts when its via goes up to Metal2, its x lies on a Metal2 track and
+its y on a Metal1 track of the block's track grid, as the architecture's Pin
+access section defines it.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,6 +32,10 @@ ALL_POINTS = 100
 
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
+# the track grids that decide whether a point is on-grid
+X_TRACKS = ("Metal2", "X")
+Y_TRACKS = ("Metal1", "Y")
+
 
 class PinAccessError(RuntimeError):
     pass
@@ -42,6 +49,7 @@ class Records:
     sizes: dict = field(default_factory=dict)          # master -> (width, height)
     shapes: dict = field(default_factory=dict)         # (master, pin) -> [(layer, box)]
     points: list = field(default_factory=list)         # (master, pin, x, y, layer, up)
+    tracks: dict = field(default_factory=dict)         # (layer, axis) -> [(origin, count, step)]
 
 
 _NUMBER = r"(-?\d+)"
@@ -52,6 +60,7 @@ _FORMS = {
     "master": re.compile(rf"^master (\S+) {_NUMBER} {_NUMBER}$"),
     "shape": re.compile(rf"^shape (\S+) (\S+) (\S+) {_NUMBER} {_NUMBER} {_NUMBER} {_NUMBER}$"),
     "point": re.compile(rf"^point (\S+) (\S+) {_NUMBER} {_NUMBER} (\S+) ([01])$"),
+    "track": re.compile(rf"^track (\S+) ([XY]) {_NUMBER} (\d+) (\d+)$"),
     "end": re.compile(r"^end (\d+)$"),
 }
 
@@ -87,6 +96,11 @@ def read_records(text):
         elif kind == "point":
             master, pin, x, y, layer, up = values
             records.points.append((master, pin, int(x), int(y), layer, up == "1"))
+        elif kind == "track":
+            layer, axis, origin, lines, step = values
+            if int(step) <= 0:
+                raise PinAccessError(f"line {number}: a track pattern with step {step}")
+            records.tracks.setdefault((layer, axis), []).append((int(origin), int(lines), int(step)))
         else:
             ended = int(values[0])
     if ended is None:
@@ -144,28 +158,65 @@ def attribute(records):
     return result
 
 
-def on_track(records, points):
-    """Points whose via goes up and whose x lies on a Metal2 track of the cell."""
-    pitch = round(template.SITE_WIDTH * records.units)
-    return {(x, y) for x, y, _, up in points if up and x % pitch == 0}
+def on_lines(value, patterns):
+    """Whether a coordinate lies on a line of any (origin, count, step) pattern."""
+    for origin, lines, step in patterns:
+        index, rest = divmod(value - origin, step)
+        if rest == 0 and 0 <= index < lines:
+            return True
+    return False
+
+
+def track_patterns(records, grid):
+    patterns = records.tracks.get(grid)
+    if not patterns:
+        raise PinAccessError(f"the block has no {grid[0]} tracks in {grid[1]}")
+    return patterns
+
+
+def classify(records, master, points):
+    """(on-grid points, points with x on a Metal2 track) of one master's points whose via goes up.
+
+    Points lie relative to their instance, so each instance of the master is
+    tried, and all must agree.
+    """
+    x_patterns, y_patterns = track_patterns(records, X_TRACKS), track_patterns(records, Y_TRACKS)
+    origins = sorted({(x, y) for _, name, _, x, y, _ in records.instances if name == master})
+    if not origins:
+        raise PinAccessError(f"{master} has no instance in {records.orientation}")
+    found = set()
+    for left, bottom in origins:
+        x_only = frozenset((x, y) for x, y, _, up in points if up and on_lines(left + x, x_patterns))
+        both = frozenset((x, y) for x, y in x_only if on_lines(bottom + y, y_patterns))
+        found.add((both, x_only))
+    if len(found) != 1:
+        raise PinAccessError(f"the instances of {master} meet the tracks at different phases in {records.orientation}")
+    both, x_only = found.pop()
+    return set(both), set(x_only)
 
 
 def points_by_pin(records, master):
-    """pin -> on-track points of one master, in the run's orientation."""
-    return {key[2]: on_track(records, points) for key, points in attribute(records).items() if key[0] == master}
+    """pin -> on-grid points of one master, in the run's orientation."""
+    return {key[2]: classify(records, master, points)[0]
+            for key, points in attribute(records).items() if key[0] == master}
+
+
+@dataclass(frozen=True)
+class PinCount:
+    points: int                     # on-grid in both directions
+    x_points: int                   # x on a Metal2 track
+    tracks: int                     # Metal2 tracks that the on-grid points reach
 
 
 def count(runs):
-    """(master, orientation, pin) -> (points on tracks, Metal2 tracks reached, points off the tracks),
-    over runs of one orientation each."""
+    """(master, orientation, pin) -> PinCount, over runs of one orientation each."""
     result = {}
     for records in runs:
         for key, points in attribute(records).items():
             if key in result:
                 raise PinAccessError(f"{key[0]} {key[2]} is counted twice in {key[1]}")
-            kept = on_track(records, points)
-            off = {(x, y) for x, y, _, up in points if up} - kept
-            result[key] = (len(kept), len({x for x, _ in kept}), len(off))
+            both, x_only = classify(records, key[0], points)
+            result[key] = PinCount(len(both), len(x_only), len({x for x, _ in both}))
     return result
 
 
@@ -186,16 +237,16 @@ def neighbours(runs, library):
     return found
 
 
-def least(counts):
-    """The least point count and the pins that have it, for {key: (points, ...)}."""
+def least(counts, figure="points"):
+    """The least value of one figure of a PinCount and the pins that have it."""
     if not counts:
         raise PinAccessError("no pin was counted")
-    value = min(points for points, *_ in counts.values())
-    return value, sorted(key for key, (points, *_) in counts.items() if points == value)
+    value = min(getattr(found, figure) for found in counts.values())
+    return value, sorted(key for key, found in counts.items() if getattr(found, figure) == value)
 
 
 def below(counts, limit=LEAST_POINTS):
-    return sorted((key, points) for key, (points, *_) in counts.items() if points < limit)
+    return sorted((key, found.points) for key, found in counts.items() if found.points < limit)
 
 
 # the second count, by geometry
@@ -290,16 +341,20 @@ def cross_check(geometric, measured):
 
 # OpenROAD
 
-def run_openroad(odb, orientation, minimum, folder, threads, masters=()):
+def run_openroad(odb, orientation, minimum, folder, threads, masters=(), focus="", tracks=None,
+                 shifts=(("points", 0, 0),)):
+    """Records of one OpenROAD session, one for each shift (name, dx, dy) of the instances kept."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    name = f"{orientation}_{minimum or 'default'}"
-    output = folder / f"points_{name}.txt"
-    output.unlink(missing_ok=True)
+    outputs = [folder / f"{name}.txt" for name, _, _ in shifts]
+    for output in outputs:
+        output.unlink(missing_ok=True)
     environment = dict(os.environ, PIN_ACCESS_ODB=str(Path(odb).resolve()), PIN_ACCESS_ORIENTATION=orientation,
-                       PIN_ACCESS_OUT=str(output.resolve()), PIN_ACCESS_MIN_POINTS=str(minimum),
-                       PIN_ACCESS_MASTERS=" ".join(masters))
-    log = folder / f"openroad_{name}.log"
+                       PIN_ACCESS_FOLDER=str(folder.resolve()), PIN_ACCESS_MIN_POINTS=str(minimum),
+                       PIN_ACCESS_MASTERS=" ".join(masters), PIN_ACCESS_FOCUS=focus,
+                       PIN_ACCESS_TRACKS=str(Path(tracks).resolve()) if tracks else "",
+                       PIN_ACCESS_SHIFTS=" ".join(f"{name} {dx} {dy}" for name, dx, dy in shifts))
+    log = folder / "openroad.log"
     try:
         with open(log, "w") as stream:
             result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(threads),
@@ -309,9 +364,12 @@ def run_openroad(odb, orientation, minimum, folder, threads, masters=()):
         raise PinAccessError("openroad is not installed") from error
     if result.returncode != 0:
         raise PinAccessError(f"openroad failed with exit {result.returncode}; see {log}")
-    if not output.is_file():
-        raise PinAccessError(f"openroad wrote no {output}; see {log}")
-    return read_records(output.read_text())
+    runs = []
+    for output in outputs:
+        if not output.is_file():
+            raise PinAccessError(f"openroad wrote no {output}; see {log}")
+        runs.append(read_records(output.read_text()))
+    return runs
 
 
 # the circuit that signoff names
@@ -353,14 +411,21 @@ def library_masters(runs):
 
 
 def table(full, default, library, kit):
-    lines = ["| Cell | Pin | Orientation | Points | Points, default run | Metal2 tracks | Points off the tracks |",
+    lines = ["| Cell | Pin | Orientation | On-grid points | On-grid, default run | x on a Metal2 track | Metal2 tracks |",
              "|---|---|---|---|---|---|---|"]
     for group in (sorted(library), sorted(kit)):
         for key in sorted(key for key in full if key[0] in group):
             master, orientation, pin = key
-            points, tracks, off = full[key]
-            lines.append(f"| {master} | {pin} | {orientation} | {points} | {default[key][0]} | {tracks} | {off} |")
+            found = full[key]
+            lines.append(f"| {master} | {pin} | {orientation} | {found.points} | {default[key].points} "
+                         f"| {found.x_points} | {found.tracks} |")
     return "\n".join(lines) + "\n"
+
+
+def check_full_set(runs):
+    most = max(len(points) for records in runs for points in attribute(records).values())
+    if most >= ALL_POINTS:
+        raise PinAccessError(f"a pin has {most} points, so -min_access_points {ALL_POINTS} may have cut its set short")
 
 
 def measure(odb, folder, threads=2, orientations=("R0", "MX")):
@@ -368,19 +433,151 @@ def measure(odb, folder, threads=2, orientations=("R0", "MX")):
     if not Path(odb).is_file():
         raise PinAccessError(f"{odb} is missing; run make block")
     folder = Path(folder)
-    full_runs = [run_openroad(odb, orientation, ALL_POINTS, folder, threads) for orientation in orientations]
-    default_runs = [run_openroad(odb, orientation, 0, folder, threads) for orientation in orientations]
+    full_runs = [run_openroad(odb, orientation, ALL_POINTS, folder / f"{orientation}_full", threads)[0]
+                 for orientation in orientations]
+    default_runs = [run_openroad(odb, orientation, 0, folder / f"{orientation}_default", threads)[0]
+                    for orientation in orientations]
     library = library_masters(full_runs)
     if not library:
         raise PinAccessError("the block has no ling instance")
     kit = neighbours(full_runs, library)
-    most = max(len(points) for records in full_runs for points in attribute(records).values())
-    if most >= ALL_POINTS:
-        raise PinAccessError(f"a pin has {most} points, so -min_access_points {ALL_POINTS} may have cut its set short")
+    check_full_set(full_runs)
     full, default = count(full_runs), count(default_runs)
     if set(full) != set(default):
         raise PinAccessError("the two pin_access runs counted different pins")
     return full, default, library, kit
+
+
+# the platform's own tracks
+
+_MAKE_TRACKS = re.compile(r"^make_tracks (\S+) -x_offset ([0-9.]+) -x_pitch ([0-9.]+) "
+                          r"-y_offset ([0-9.]+) -y_pitch ([0-9.]+)\s*$")
+
+
+def read_track_file(text):
+    """(layer, axis) -> (offset, pitch) in um, from a file of make_tracks lines."""
+    tracks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = _MAKE_TRACKS.match(line)
+        if not match:
+            raise PinAccessError(f"cannot read track file line {number}: {line!r}")
+        layer = match.group(1)
+        tracks[(layer, "X")] = (float(match.group(2)), float(match.group(3)))
+        tracks[(layer, "Y")] = (float(match.group(4)), float(match.group(5)))
+    for grid in (X_TRACKS, Y_TRACKS):
+        if grid not in tracks:
+            raise PinAccessError(f"the track file has no {grid[0]} tracks")
+    return tracks
+
+
+def phase_count(move, pitch):
+    """How many phases a pitch takes against moves of a whole step, both in nanometres."""
+    if move <= 0 or pitch <= 0:
+        raise PinAccessError(f"no phases for a move of {move} against a pitch of {pitch}")
+    return pitch // math.gcd(move, pitch)
+
+
+def nanometres(value):
+    return round(value * 1000)
+
+
+def shifts(tracks):
+    """Per x phase, the shifts (name, dx, dy in um) of every y phase: whole sites against the Metal2
+    pitch in x, whole rows against the Metal1 pitch in y."""
+    columns = phase_count(nanometres(template.SITE_WIDTH), nanometres(tracks[X_TRACKS][1]))
+    rows = phase_count(nanometres(template.HEIGHT), nanometres(tracks[Y_TRACKS][1]))
+    return [[(f"site{i}_row{j}", round(i * template.SITE_WIDTH, 6), round(j * template.HEIGHT, 6))
+             for j in range(rows)] for i in range(columns)]
+
+
+def single_pattern(records, grid):
+    patterns = track_patterns(records, grid)
+    if len(patterns) != 1:
+        raise PinAccessError(f"{grid[0]} has {len(patterns)} track patterns in {grid[1]}, so its phase is not one")
+    return patterns[0]
+
+
+def phases_met(runs, master):
+    """The (x, y) phases, in database units, at which the instances of a master met the tracks."""
+    found = set()
+    for records in runs:
+        x_origin, _, x_step = single_pattern(records, X_TRACKS)
+        y_origin, _, y_step = single_pattern(records, Y_TRACKS)
+        for _, name, _, x, y, _ in records.instances:
+            if name == master:
+                found.add(((x - x_origin) % x_step, (y - y_origin) % y_step))
+    return found
+
+
+def spread(runs):
+    """(master, orientation, pin) -> (worst, best) on-grid count over the runs that hold it."""
+    values = defaultdict(list)
+    for records in runs:
+        for key, found in count([records]).items():
+            values[key].append(found.points)
+    if not values:
+        raise PinAccessError("no pin was counted")
+    return {key: (min(found), max(found)) for key, found in values.items()}
+
+
+def measure_platform(odb, track_file, folder, cells, jobs=2, orientations=("R0", "MX")):
+    """Worst and best on-grid counts of each cell and its kit neighbours under another track file,
+    over every phase of its pitches against the site and the row."""
+    if not Path(odb).is_file():
+        raise PinAccessError(f"{odb} is missing; run make block")
+    tracks = read_track_file(Path(track_file).read_text())
+    plan = shifts(tracks)
+    work = [(cell, orientation, index, column) for cell in cells for orientation in orientations
+            for index, column in enumerate(plan)]
+
+    def job(entry):
+        cell, orientation, index, column = entry
+        return run_openroad(odb, orientation, ALL_POINTS, Path(folder) / f"{cell}_{orientation}_site{index}", 1,
+                            focus=cell, tracks=track_file, shifts=column)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(job, work))
+
+    runs = [records for found in results for records in found]
+    check_full_set(runs)
+    wanted = len(plan) * len(plan[0])
+    for cell in cells:
+        for orientation in orientations:
+            own = [records for (name, side, _, _), found in zip(work, results) if (name, side) == (cell, orientation)
+                   for records in found]
+            met = phases_met(own, cell)
+            if len(met) != wanted:
+                raise PinAccessError(f"{cell} {orientation} met the tracks at {len(met)} phases, not {wanted}")
+    for records in runs:
+        for grid in (X_TRACKS, Y_TRACKS):
+            step = single_pattern(records, grid)[2]
+            if step != round(tracks[grid][1] * records.units):
+                raise PinAccessError(f"the run kept {grid[0]} tracks of step {step}, not those of {track_file}")
+    library = set(cells)
+    kit = {master for records in runs for _, master, *_ in records.instances if master not in library}
+    return spread(runs), library, kit, wanted
+
+
+def platform_table(spreads, library, kit, ours):
+    lines = ["| Cell | Pin | Orientation | Worst | Best | Our tracks |", "|---|---|---|---|---|---|"]
+    for group in (sorted(library), sorted(kit)):
+        for key in sorted(key for key in spreads if key[0] in group):
+            master, orientation, pin = key
+            worst, best = spreads[key]
+            here = ours[key].points if key in ours else "not counted"
+            lines.append(f"| {master} | {pin} | {orientation} | {worst} | {best} | {here} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(folder, name, lines):
+    # signoff runs the bench once for each corner, at the same time
+    folder.mkdir(parents=True, exist_ok=True)
+    staged = folder / f".{name}.{os.getpid()}"
+    staged.write_text("\n".join(lines) + "\n")
+    os.replace(staged, folder / name)
 
 
 def main(arguments=None):
@@ -392,9 +589,12 @@ def main(arguments=None):
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
                         help="a netlist whose cells' ports the measured pins must equal")
     parser.add_argument("--threads", type=int, default=int(os.environ.get("WORKERS", "2")))
+    parser.add_argument("--platform-tracks", type=Path,
+                        help="count again under this track file, over every phase, beside the block's own tracks")
     options = parser.parse_args(arguments)
+    work = options.work or options.report
     try:
-        full, default, library, kit = measure(options.odb, options.work or options.report, options.threads)
+        full, default, library, kit = measure(options.odb, work / "block_tracks", options.threads)
         if options.netlist:
             problems = check_ports(netlist_ports(options.netlist.read_text()), full)
             if problems:
@@ -403,7 +603,13 @@ def main(arguments=None):
         theirs = {key: value for key, value in full.items() if key[0] in kit}
         least_ours, _ = least(ours)
         least_kit, _ = least(theirs)
+        least_tracks, _ = least(ours, "tracks")
+        least_x_points, _ = least(ours, "x_points")
         least_default, _ = least({key: value for key, value in default.items() if key[0] in library})
+        platform = None
+        if options.platform_tracks:
+            platform = measure_platform(options.odb, options.platform_tracks, work / "platform_tracks",
+                                        sorted(library), options.threads)
     except (PinAccessError, OSError) as error:
         print(f"pin access: {error}", file=sys.stderr)
         return 1
@@ -412,22 +618,33 @@ def main(arguments=None):
     lines = [f"{master} {pin} {orientation}: {points} point{'s' if points != 1 else ''}"
              for (master, orientation, pin), points in missing]
     report = ["# Pin access of the routed test block", "",
-              f"pin_access with -min_access_points {ALL_POINTS}, and with the default, on {options.odb}.", "",
+              f"On-grid points of pin_access with -min_access_points {ALL_POINTS}, and with the default, "
+              f"on {options.odb}, under the block's own tracks.", "",
               table(full, default, library, kit), "## Pins below two points", ""]
     report += [f"- {line}" for line in lines] or ["None."]
-    # signoff runs the bench once for each corner, at the same time
-    options.report.mkdir(parents=True, exist_ok=True)
-    staged = options.report / f".report.{os.getpid()}"
-    staged.write_text("\n".join(report) + "\n")
-    os.replace(staged, options.report / "report.md")
+    write_report(options.report, "report.md", report)
 
     for line in lines:
         print(f"below two: {line}")
     print(f"least_points = {least_ours}")
     print(f"least_points_default = {least_default}")
+    print(f"least_x_points = {least_x_points}")
+    print(f"least_tracks = {least_tracks}")
     print(f"kit_least_points = {least_kit}")
-    print(f"least_tracks = {min(tracks for _, tracks, _ in ours.values())}")
     print(f"pins_below_two = {len(missing)}")
+
+    if platform:
+        spreads, cells, neighbours_met, phases = platform
+        worst_ours = min(worst for key, (worst, _) in spreads.items() if key[0] in cells)
+        worst_kit = min(worst for key, (worst, _) in spreads.items() if key[0] in neighbours_met)
+        write_report(options.report, "platform.md", [
+            "# Pin access under the platform's track file", "",
+            f"On-grid points of pin_access with -min_access_points {ALL_POINTS} on {options.odb}, with the tracks "
+            f"of {options.platform_tracks} in place of the block's, each cell and its two neighbours alone, "
+            f"at {phases} phases of the tracks against the site and the row.", "",
+            platform_table(spreads, cells, neighbours_met, full)])
+        print(f"platform_least_points = {worst_ours}")
+        print(f"platform_kit_least_points = {worst_kit}")
     return 0
 
 

@@ -7,8 +7,11 @@ from ling.rules import rules
 # one master, ling_test_1, with an input bar on track 1 and an output bar on track 3
 RECORDS = """units 1000
 orientation {orientation}
-instance left sg13g2_inv_1 {orientation} 1000 0 0
-instance cell ling_test_1 {orientation} 1480 0 1
+track Metal1 Y 0 40 420
+track Metal2 X 0 100 480
+track Metal2 Y 0 40 420
+instance left sg13g2_inv_1 {orientation} 960 0 0
+instance cell ling_test_1 {orientation} 1440 0 1
 master sg13g2_inv_1 480 3780
 master ling_test_1 1920 3780
 shape sg13g2_inv_1 A Metal1 100 1500 580 2200
@@ -79,45 +82,106 @@ def test_the_openroad_run_fails_without_a_database(tmp_path):
 
 # counting
 
+Count = pin_access.PinCount
+
+
 def test_one_point_misses_and_two_pass():
     counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1",
                       "ling_test_1 Y 1440 1260 Metal1 1", "ling_test_1 Y 1440 1680 Metal1 1"])
-    assert counts[("ling_test_1", "R0", "A")] == (1, 1, 0)
-    assert counts[("ling_test_1", "R0", "Y")] == (2, 1, 0)
+    assert counts[("ling_test_1", "R0", "A")] == Count(1, 1, 1)
+    assert counts[("ling_test_1", "R0", "Y")] == Count(2, 2, 1)
     ours = {key: value for key, value in counts.items() if key[0] == "ling_test_1"}
     assert pin_access.below(ours) == [(("ling_test_1", "R0", "A"), 1)]
 
 
 def test_a_pin_without_points_counts_zero():
     counts = counted([KIT_POINT])
-    assert counts[("ling_test_1", "R0", "A")] == (0, 0, 0)
+    assert counts[("ling_test_1", "R0", "A")] == Count(0, 0, 0)
 
 
 def test_points_off_the_tracks_or_without_a_via_up_are_not_counted():
     counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1", "ling_test_1 A 485 1680 Metal1 1",
                       "ling_test_1 A 480 1475 Metal1 0"])
-    assert counts[("ling_test_1", "R0", "A")] == (1, 1, 1)
+    assert counts[("ling_test_1", "R0", "A")] == Count(1, 1, 1)
+
+
+@pytest.mark.parametrize("y, points", [(1675, 0), (1680, 1), (1685, 0)])
+def test_a_point_5_nm_off_a_metal1_track_is_not_on_grid(y, points):
+    counts = counted([KIT_POINT, f"ling_test_1 A 480 {y} Metal1 1"])
+    assert counts[("ling_test_1", "R0", "A")] == Count(points, 1, points)
+
+
+def test_two_points_on_one_metal2_track_reach_one_track():
+    counts = counted([KIT_POINT, "ling_test_1 Y 1440 1260 Metal1 1", "ling_test_1 Y 1440 2100 Metal1 1",
+                      "ling_test_1 Y 1440 1475 Metal1 1"])
+    assert counts[("ling_test_1", "R0", "Y")] == Count(2, 3, 1)
+
+
+def test_the_tracks_are_read_from_the_block_and_not_from_the_cell():
+    # the whole block moved by half a Metal1 pitch: the same points are off the grid now
+    text = records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"]).replace(" 0 0\n", " 210 0\n").replace(
+        " 0 1\n", " 210 1\n")
+    assert counted_text(text)[("ling_test_1", "R0", "A")] == Count(0, 1, 0)
+    moved = text.replace("track Metal1 Y 0 40 420", "track Metal1 Y 210 40 420")
+    assert counted_text(moved)[("ling_test_1", "R0", "A")] == Count(1, 1, 1)
+
+
+def test_a_point_past_the_last_track_is_not_on_grid():
+    text = records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"]).replace("track Metal1 Y 0 40 420",
+                                                                          "track Metal1 Y 0 4 420")
+    assert counted_text(text)[("ling_test_1", "R0", "A")] == Count(0, 1, 0)
+
+
+@pytest.mark.parametrize("grid", ["track Metal1 Y 0 40 420\n", "track Metal2 X 0 100 480\n"])
+def test_a_track_grid_missing_from_the_block_fails(grid):
+    text = records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"]).replace(grid, "")
+    with pytest.raises(PinAccessError, match="no Metal"):
+        counted_text(text)
+
+
+@pytest.mark.parametrize("line", ["track Metal1 Y 0 40 0", "track Metal1 Z 0 40 420", "track Metal1 Y 0 forty 420"])
+def test_a_garbled_track_record_fails(line):
+    text = records([KIT_POINT]).replace("track Metal1 Y 0 40 420", line)
+    with pytest.raises(PinAccessError):
+        pin_access.read_records(text)
+
+
+def test_instances_of_one_master_at_two_phases_fail():
+    text = records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"]).replace(
+        "end 2", "instance other ling_test_1 R0 1440 210 1\nend 2")
+    with pytest.raises(PinAccessError, match="phases"):
+        counted_text(text)
+    # the same phase a row higher is one class
+    text = records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"]).replace(
+        "end 2", "instance other ling_test_1 R0 1440 3780 1\nend 2")
+    assert counted_text(text)[("ling_test_1", "R0", "A")] == Count(1, 1, 1)
 
 
 def test_a_point_listed_twice_counts_once():
     counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1", "ling_test_1 A 480 1680 Metal1 1"])
-    assert counts[("ling_test_1", "R0", "A")] == (1, 1, 0)
+    assert counts[("ling_test_1", "R0", "A")] == Count(1, 1, 1)
 
 
 def test_points_of_a_flipped_instance_lie_on_the_flipped_pin():
     # the input spans 1.89 to 2.45 um when flipped about the x axis
     counts = counted([KIT_POINT.replace("1680", "2100"), "ling_test_1 A 480 2100 Metal1 1"], "MX")
-    assert counts[("ling_test_1", "MX", "A")] == (1, 1, 0)
+    assert counts[("ling_test_1", "MX", "A")] == Count(1, 1, 1)
     with pytest.raises(PinAccessError):
         counted([KIT_POINT.replace("1680", "2100"), "ling_test_1 A 480 1475 Metal1 1"], "MX")
 
 
 @pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
 def test_the_least_count_is_found_in_either_order(first, second):
-    counts = {("a", "R0", "X"): (first, 1, 0), ("b", "R0", "X"): (second, 1, 0)}
+    counts = {("a", "R0", "X"): Count(first, 5, 1), ("b", "R0", "X"): Count(second, 5, 1)}
     value, pins = pin_access.least(counts)
     assert value == 1
     assert pins == [("a", "R0", "X")] if first == 1 else [("b", "R0", "X")]
+
+
+@pytest.mark.parametrize("first, second", [(2, 1), (1, 2)])
+def test_the_least_track_count_is_found_in_either_order(first, second):
+    counts = {("a", "R0", "X"): Count(4, 5, first), ("b", "R0", "X"): Count(4, 5, second)}
+    assert pin_access.least(counts, "tracks") == (1, [("b", "R0", "X")] if first == 2 else [("a", "R0", "X")])
 
 
 def test_no_pins_have_no_least_count():
@@ -189,13 +253,17 @@ def test_half_or_twice_the_points_fail_the_cross_check(factor):
 def test_openroad_finds_what_geometry_finds_on_ling_mand_1(root, tmp_path, orientation):
     # needs the routed test block (make block); a missing block fails
     found = pin_access.run_openroad(pin_access.ODB, orientation, pin_access.ALL_POINTS, tmp_path, 1,
-                                    masters=["ling_mand_1"])
+                                    masters=["ling_mand_1"])[0]
     measured = pin_access.points_by_pin(found, "ling_mand_1")
     lef = (root / "build" / "lef" / "ling_mand_1.lef").read_text()
     width, height, pins = pin_access.lef_pins(lef, "ling_mand_1", found.units)
     geometric = pin_access.geometric_points(width, height, pins, orientation, rules(), found.units)
+
+    # the same on-grid test on both counts, with the tracks of the block
+    on_grid = {pin: pin_access.classify(found, "ling_mand_1", {(x, y, "Metal1", True) for x, y in points})[0]
+               for pin, points in geometric.items()}
     assert sorted(measured) == sorted(pins)
-    assert pin_access.cross_check(geometric, measured) == []
+    assert pin_access.cross_check(on_grid, measured) == []
 
 
 # the netlist that signoff hands the bench
@@ -223,3 +291,121 @@ def test_a_netlist_of_another_cell_fails():
 def test_a_netlist_without_a_subcircuit_fails(text):
     with pytest.raises(PinAccessError):
         pin_access.netlist_ports(text)
+
+
+# the platform's track file
+
+PLATFORM_TRACKS = """make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+"""
+
+
+def test_the_platform_track_file_is_read():
+    tracks = pin_access.read_track_file(PLATFORM_TRACKS)
+    assert tracks[("Metal2", "X")] == (0.0, 0.42) and tracks[("Metal1", "Y")] == (0.0, 0.48)
+
+
+@pytest.mark.parametrize("text", [
+    PLATFORM_TRACKS + "make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48\n",
+    PLATFORM_TRACKS.replace("make_tracks Metal2", "make_tracks Metal2 -stride 2"),
+    PLATFORM_TRACKS.replace("make_tracks Metal2", "# make_tracks Metal2"),
+    "",
+], ids=["short line", "unknown option", "no Metal2", "empty"])
+def test_a_garbled_or_partial_track_file_fails(text):
+    with pytest.raises(PinAccessError):
+        pin_access.read_track_file(text)
+
+
+def test_the_platform_pitches_meet_the_site_at_seven_phases_and_the_row_at_eight():
+    plan = pin_access.shifts(pin_access.read_track_file(PLATFORM_TRACKS))
+    assert len(plan) == 7 and {len(column) for column in plan} == {8}
+    assert plan[1][0][1:] == (0.48, 0.0) and plan[0][7][1:] == (0.0, 26.46)
+    # our own tracks, a whole number of pitches per site and per row, have one phase
+    ours = pin_access.read_track_file(PLATFORM_TRACKS.replace("0.42", "0.48").replace(
+        "-y_offset 0.0 -y_pitch 0.48\nmake_tracks Metal2", "-y_offset 0.0 -y_pitch 0.42\nmake_tracks Metal2"))
+    assert len(pin_access.shifts(ours)) == 1 and len(pin_access.shifts(ours)[0]) == 1
+
+
+@pytest.mark.parametrize("move, pitch, phases", [(480, 420, 7), (3780, 480, 8), (480, 480, 1), (3780, 420, 1)])
+def test_phase_counts(move, pitch, phases):
+    assert pin_access.phase_count(move, pitch) == phases
+
+
+def test_no_phases_for_a_zero_pitch():
+    with pytest.raises(PinAccessError):
+        pin_access.phase_count(480, 0)
+
+
+def platform_run(y, points):
+    text = records(points).replace("track Metal1 Y 0 40 420", "track Metal1 Y 0 40 480").replace(
+        "track Metal2 X 0 100 480", "track Metal2 X 0 100 420")
+    return pin_access.read_records(text.replace(" 1440 0 1\n", f" 1620 {y} 1\n").replace(" 960 0 0\n", f" 1140 {y} 0\n"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_best_over_phases_in_either_order(order):
+    # A at x 2100 lies on a 0.42 um track, and at y 1440 on a 0.48 um track in the row at 0 only
+    runs = [platform_run(0, [KIT_POINT, "ling_test_1 A 480 1440 Metal1 1"]),
+            platform_run(3780, [KIT_POINT, "ling_test_1 A 480 1440 Metal1 1"])][::order]
+    spreads = pin_access.spread(runs)
+    assert spreads[("ling_test_1", "R0", "A")] == (0, 1)
+    assert pin_access.phases_met(runs, "ling_test_1") == {(360, 0), (360, 420)}
+
+
+def test_a_run_with_no_pin_has_no_spread():
+    with pytest.raises(PinAccessError):
+        pin_access.spread([])
+
+
+def test_two_track_patterns_on_one_layer_have_no_single_phase():
+    text = records([KIT_POINT]).replace("track Metal2 X 0 100 480", "track Metal2 X 0 100 480\ntrack Metal2 X 240 100 480")
+    with pytest.raises(PinAccessError, match="patterns"):
+        pin_access.phases_met([pin_access.read_records(text)], "ling_test_1")
+
+
+def test_the_platform_sweep_fails_without_a_database(tmp_path):
+    with pytest.raises(PinAccessError, match="missing"):
+        pin_access.measure_platform(tmp_path / "none.odb", tmp_path / "tracks.tcl", tmp_path, ["ling_test_1"])
+
+
+# report
+
+def test_library_masters_are_the_ling_instances():
+    found = pin_access.read_records(records([KIT_POINT]))
+    assert pin_access.library_masters([found]) == {"ling_test_1"}
+    assert pin_access.library_masters([]) == set()
+
+
+def test_the_table_holds_library_and_kit_rows_only():
+    counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1"])
+    counts[("sg13g2_fill_1", "R0", "Z")] = Count(9, 9, 9)
+    text = pin_access.table(counts, counts, {"ling_test_1"}, {"sg13g2_inv_1"})
+    rows = [line for line in text.splitlines() if line.startswith("| ling") or line.startswith("| sg13g2")]
+    assert rows == ["| ling_test_1 | A | R0 | 1 | 1 | 1 | 1 |", "| ling_test_1 | Y | R0 | 0 | 0 | 0 | 0 |",
+                    "| sg13g2_inv_1 | A | R0 | 1 | 1 | 1 | 1 |"]
+
+
+def test_main_fails_without_a_block(tmp_path, capsys):
+    assert pin_access.main([str(tmp_path / "none.odb"), "--report", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_main_prints_the_figures_and_passes(tmp_path, capsys, monkeypatch):
+    counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1", "ling_test_1 Y 1440 1260 Metal1 1",
+                      "ling_test_1 Y 1440 1680 Metal1 1"])
+    monkeypatch.setattr(pin_access, "measure", lambda *_: (counts, counts, {"ling_test_1"}, {"sg13g2_inv_1"}))
+    assert pin_access.main([str(tmp_path / "block.odb"), "--report", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "least_points = 1\n" in printed and "least_tracks = 1\n" in printed and "pins_below_two = 1\n" in printed
+    assert "below two: ling_test_1 A R0: 1 point" in printed
+    assert "- ling_test_1 A R0: 1 point" in (tmp_path / "report.md").read_text()
+
+
+def test_main_fails_on_a_netlist_of_other_ports(tmp_path, capsys, monkeypatch):
+    counts = counted([KIT_POINT])
+    monkeypatch.setattr(pin_access, "measure", lambda *_: (counts, counts, {"ling_test_1"}, {"sg13g2_inv_1"}))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST.replace("Y A VDD", "Y A B VDD"))
+    assert pin_access.main([str(tmp_path / "block.odb"), "--report", str(tmp_path), "--netlist", str(netlist)]) == 1
+    assert "differ" in capsys.readouterr().err
