@@ -6,8 +6,8 @@ from types import SimpleNamespace
 import pytest
 
 from flow.test_block import (
-    KIT_LEF, MINIMUM_ROW_SITES, BlockError, build, check, floorplan_make, library_masters, placement_tcl, read_def,
-    read_lef, read_placement, verilog,
+    KIT_LEF, MINIMUM_ROW_SITES, BlockError, build, check, floorplan_make, library_masters, main, placement_tcl,
+    read_def, read_lef, read_placement, verilog,
 )
 from ling.library import CELLS, cell as load_cell
 
@@ -174,6 +174,13 @@ def test_a_garbled_legal_line_fails():
         build([cell], masters_of([cell]))
 
 
+@pytest.mark.parametrize("inputs, outputs", [(["A"], ["A"]), (["A", "A"], ["Y"])], ids=["input and output", "input twice"])
+def test_a_cell_naming_a_pin_twice_fails(inputs, outputs):
+    cell = fake("ling_twice_1", inputs, outputs)
+    with pytest.raises(BlockError, match="names a pin twice"):
+        build([cell], masters_of([cell]))
+
+
 def test_a_pin_that_the_lef_lacks_fails():
     masters = masters_of([PG])
     masters["ling_pg_1"] = (10, ["G_N", "T_N", "A", "B", *SUPPLIES])
@@ -189,6 +196,15 @@ def test_a_cell_without_lef_fails():
 def test_a_missing_lef_file_fails(tmp_path):
     with pytest.raises(BlockError, match="missing"):
         library_masters(tmp_path, KIT_LEF, [PG])
+
+
+def test_the_library_lefs_give_every_cell_its_width_and_pins(root):
+    cells = [load_cell(name) for name in sorted(CELLS)]
+    masters = library_masters(root / "lef", KIT_LEF, cells)
+    assert masters["sg13g2_buf_1"] == (4, ["A", "X", *SUPPLIES])
+    for cell in cells:
+        size = re.search(r"SIZE ([0-9.]+) BY", (root / "lef" / f"{cell.name}.lef").read_text())
+        assert masters[cell.name] == (round(float(size.group(1)) / 0.48), cell.pins)
 
 
 def test_a_lef_of_part_of_a_site_fails():
@@ -300,3 +316,77 @@ def test_a_garbled_placement_file_fails():
 def test_the_platform_lef_holds_the_chain_cells():
     masters = read_lef(Path(KIT_LEF).read_text())
     assert masters["sg13g2_buf_1"][0] == 4 and masters["sg13g2_inv_1"][0] == 3
+
+
+# command line
+
+@pytest.fixture
+def run(root, tmp_path):
+    """The run folder, the arguments that name the committed LEFs and stand-in GDS files, and the real library."""
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    # write looks only for each GDS file
+    for name in CELLS:
+        (gds / f"{name}.gds").touch()
+    folder = tmp_path / "block"
+    cells = [load_cell(name) for name in sorted(CELLS)]
+    masters = library_masters(root / "lef", KIT_LEF, cells)
+    return folder, ["--lef", str(root / "lef"), "--gds", str(gds)], cells, masters
+
+
+def write_run(run):
+    """Write the run folder with main, and name a DEF beside its files."""
+    folder, arguments, _, _ = run
+    assert main(["write", str(folder), *arguments]) == 0
+    return folder / "routed.def"
+
+
+def test_write_returns_0_and_fills_the_run_folder(run):
+    folder, arguments, _, _ = run
+    assert main(["write", str(folder), *arguments]) == 0
+    assert sorted(path.name for path in folder.iterdir()) == ["placement.tcl", "test_block.mk", "test_block.v"]
+
+
+def test_write_without_a_cell_lef_returns_1(run, tmp_path, capsys):
+    folder, arguments, _, _ = run
+    assert main(["write", str(folder), *arguments, "--lef", str(tmp_path)]) == 1
+    assert "ling_h_1.lef is missing" in capsys.readouterr().err
+    assert not folder.exists()
+
+
+def test_write_without_a_gds_returns_1(run, tmp_path, capsys):
+    folder, arguments, _, _ = run
+    (tmp_path / "gds" / "ling_pg_1.gds").unlink()
+    assert main(["write", str(folder), *arguments]) == 1
+    assert "ling_pg_1.gds is missing" in capsys.readouterr().err
+
+
+def test_check_of_a_block_as_planned_returns_0(run):
+    folder, arguments, cells, masters = run
+    def_path = write_run(run)
+    def_path.write_text(routed(build(cells, masters), masters))
+    assert main(["check", str(folder), *arguments, "--def", str(def_path)]) == 0
+
+
+def test_check_of_a_moved_instance_returns_1(run, capsys):
+    folder, arguments, cells, masters = run
+    def_path = write_run(run)
+    def_path.write_text(routed(build(cells, masters), masters, moved=("pg_1_r0", 1)))
+    assert main(["check", str(folder), *arguments, "--def", str(def_path)]) == 1
+    assert "pg_1_r0 is at" in capsys.readouterr().err
+
+
+def test_check_without_the_def_returns_1(run, capsys):
+    folder, arguments, _, _ = run
+    def_path = write_run(run)
+    assert main(["check", str(folder), *arguments, "--def", str(def_path)]) == 1
+    assert main(["check", str(folder), *arguments]) == 1
+    assert capsys.readouterr().err.count("no routed DEF") == 2
+
+
+def test_check_without_a_cell_lef_returns_1(run, tmp_path, capsys):
+    folder, arguments, cells, masters = run
+    def_path = write_run(run)
+    def_path.write_text(routed(build(cells, masters), masters))
+    assert main(["check", str(folder), *arguments, "--def", str(def_path), "--lef", str(tmp_path)]) == 1
+    assert "is missing" in capsys.readouterr().err

@@ -102,6 +102,12 @@ def test_sumsel_is_s3(function, holds):
     assert (counterexample is None) == holds
 
 
+@pytest.mark.parametrize("function, equal", [("A & 1 | 0", "A"), ("A & 0 | 1", "1"), ("A | !1", "A")])
+def test_constants_in_a_function(function, equal):
+    variables = {"A": z3.Bool("A")}
+    assert prove_equal(to_z3(logic.parse(function), variables), to_z3(logic.parse(equal), variables), variables) is None
+
+
 # the cells' Verilog models
 
 def test_committed_models_equal_the_table(root):
@@ -182,6 +188,47 @@ def test_garbled_assign_fails(root, garbled):
     text = pg_text(root).replace("  assign P = (A ^ B);", garbled)
     with pytest.raises(ProofError):
         prove_model(text, TABLE)
+
+
+def test_an_output_assigned_twice_fails(root):
+    text = pg_text(root).replace("  assign P = (A ^ B);", "  assign P = (A ^ B);\n  assign P = A;")
+    with pytest.raises(ProofError, match="line 14: assign to 'P', not a declared output or assigned twice"):
+        verilog_outputs(text)
+
+
+def test_trailing_term_fails(root):
+    text = pg_text(root).replace("  assign P = (A ^ B);", "  assign P = (A ^ B) A;")
+    with pytest.raises(ProofError, match="unexpected 'A'"):
+        verilog_outputs(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("module ling_pg_1", "input C;\nmodule ling_pg_1"),
+    ("endmodule", "endmodule\nmodule ling_pg_2 (A);"),
+    ("endmodule", "endmodule\ninput C;"),
+    ("  output G_N;", "module ling_pg_2 (G_N);\n  output G_N;"),
+], ids=["line before", "second module", "line after", "module inside"])
+def test_a_line_outside_the_one_module_fails(root, old, new):
+    with pytest.raises(ProofError, match="outside the one module"):
+        verilog_outputs(pg_text(root).replace(old, new))
+
+
+def test_an_incomplete_module_fails(root):
+    for text in ("", "`timescale 1ns/1ps\n", pg_text(root).replace("endmodule", "")):
+        with pytest.raises(ProofError, match="no complete module"):
+            verilog_outputs(text)
+
+
+@pytest.mark.parametrize("ports, inputs", [
+    ("G_N, T_N, A, B", "B"),
+    ("G_N, T_N, P, A, B, C", "B"),
+    ("G_N, T_N, P, A, B, B", "B"),
+    ("G_N, T_N, P, A, B, B", "B;\n  input B"),
+], ids=["port missing", "port undeclared", "port twice", "port and input twice"])
+def test_ports_unlike_the_declarations_fail(root, ports, inputs):
+    text = pg_text(root).replace("(G_N, T_N, P, A, B)", f"({ports})").replace("input B", f"input {inputs}")
+    with pytest.raises(ProofError, match="differ from the declared inputs and outputs"):
+        verilog_outputs(text)
 
 
 def test_missing_assign_fails(root):

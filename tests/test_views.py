@@ -49,19 +49,33 @@ def test_a_pin_on_a_track_passes():
     assert pin_tracks(LEF.format(left=0.85, right=1.07)) == {("ling_test_1", "Y"): [2]}
 
 
-def test_a_pin_one_grid_step_off_the_track_fails():
-    with pytest.raises(CheckError, match="off the Metal2 tracks"):
-        pin_tracks(LEF.format(left=0.855, right=1.075))
+def test_a_pin_on_the_first_and_last_inner_track_passes():
+    assert pin_tracks(LEF.format(left=0.37, right=0.59)) == {("ling_test_1", "Y"): [1]}
+    assert pin_tracks(LEF.format(left=0.85, right=1.07)) == {("ling_test_1", "Y"): [2]}
 
 
-def test_a_pin_on_the_cell_edge_fails():
+@pytest.mark.parametrize("left, right", [(0.855, 1.075), (0.845, 1.065)], ids=["right", "left"])
+def test_a_pin_one_grid_step_off_the_track_fails(left, right):
+    with pytest.raises(CheckError, match="ling_test_1 pin Y is centred at .* off the Metal2 tracks"):
+        pin_tracks(LEF.format(left=left, right=right))
+
+
+@pytest.mark.parametrize("left, right", [(1.33, 1.55), (-0.11, 0.11)], ids=["right", "left"])
+def test_a_pin_on_the_cell_edge_fails(left, right):
     with pytest.raises(CheckError, match="outside the cell"):
-        pin_tracks(LEF.format(left=1.33, right=1.55))
+        pin_tracks(LEF.format(left=left, right=right))
 
 
-@pytest.mark.parametrize("text", ["", "MACRO x\nEND x\n", LEF.replace("RECT {left} 1 {right} 2 ;", "")])
-def test_garbled_lef_fails(text):
-    with pytest.raises(CheckError):
+@pytest.mark.parametrize("text, message", [
+    ("", "no MACRO"),
+    ("VERSION 5.8 ;\n", "no MACRO"),
+    ("MACRO ling_test_1\nEND ling_test_1\n", "ling_test_1 has no SIZE"),
+    (LEF.format(left=0.85, right=1.07).replace("SIZE 1.44", "SIZE wide"), "ling_test_1 has no SIZE"),
+    ("MACRO ling_test_1\n  SIZE 1.44 BY 3.78 ;\nEND ling_test_1\n", "ling_test_1 has no PIN"),
+    (LEF.replace("RECT {left} 1 {right} 2 ;", ""), "ling_test_1 pin Y has no rectangle"),
+], ids=["empty", "no macro", "no size", "garbled size", "no pin", "no rectangle"])
+def test_garbled_lef_fails(text, message):
+    with pytest.raises(CheckError, match=message):
         pin_tracks(text)
 
 
