@@ -1,7 +1,10 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second set of cases came from reading the plan and the specification. This table holds every finding, what was done about it and the test or run that covers it. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
+A design review of the plan came before any design work, and a review of the generator change followed the first part of release step 3. A third set of cases came from our reading of the plan and the specification. Each table holds the findings, what was done about them and the test or run that covers each. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -73,17 +76,77 @@ A design review of the plan came before any design work, and a second set of cas
      - Done: the template draws pSD only.
      - ``tests/test_template.py`` compares our cells and five kit cells with the template and fails on any nSD.
      - 1
+
+Review of the generator change
+------------------------------
+
+In the changed plan the generator places and routes every cell from its networks and a drive factor, places the pins before the wires, and counts a pin-access point only where it lies on the grid in both directions. One reviewer who had no part in the change read the requirements and the whole plan. Three issues of release step 4 build the generator, and each row names the issues that take its finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Release
    * - 11
+     - At 31 sites ``ling_h_1`` has no room for pins on two on-grid points, because the row's inner tracks are off the 0.42 um grid. Between the N contact track at y 1.07 um and the P contact track at 2.33 um the Metal1 grid points are 1.26, 1.68 and 2.10 um. A Via1 pad at 1.26 overlaps the N contact metal, one at 2.10 is 5 nm from the P metal and one at 1.68 is 15 nm from the lower middle track. Four nets cross Metal2 track 20 besides ``A1``, and ``A1`` reaches no on-grid point today.
+     - high
+     - Not built yet. The generator's horizontal tracks lie on the 0.42 um grid, pins are fixed before routing and the tracks they block count in the placement, and a pin may be a horizontal bar. The hand-drawn widths become a goal, and the cells that come out wider are listed.
+     - The issues "The generator routes ling_pg_1 and ling_mand_1: pins first on the 0.42 um grid, and a negotiated-congestion router for GatPoly and Metal1" and "The generator routes ling_h_1 and ling_sumsel_1, and no hand-written wire is left", with a table of the generated widths beside the hand-drawn ones. The spec row ``pin_access`` on every landing.
+     - 4
+   * - 12
+     - ``gates()`` of ``ling.network`` returns a set, and the pull-down of ``ling_h`` came out in four orders under ``PYTHONHASHSEED`` 0 to 3. The pull-up of ``ling_h`` at X2 has about 2.4e7 gate orders per row, so a search bounded by a count finds a placement that depends on the visiting order, and ``rebuilt`` fails at random.
+     - medium
+     - Not built yet. Every set is visited in sorted order, a final tie goes to the first column string, and ``PYTHONHASHSEED`` is fixed in the Makefile and in CI.
+     - The issue "The generator places: column orders and folding from the networks and a drive factor, and the central cells at X2", with a test that builds the cells under two hash seeds and compares the GDS. signoff ``rebuilt`` on every landing.
+     - 4
+   * - 13
+     - ``mand_swap.patch`` changes the N and P row strings and the routing of ``ling_mand_1``, and ``h_drop_p2g1.patch`` rewrites the N row of ``ling_h_1`` and deletes one of its wires. Once the hand-written lists are gone ``patch`` rejects the hunks, signoff counts the crash as no catch, and ``faults`` fails for both locked entries.
+     - medium
+     - Not built yet. The change that removes a list rewrites the patches it breaks at the same paths, touching only the stages.
+     - The three generator issues, each for the lists it removes: "The generator routes ling_pg_1 and ling_mand_1: pins first on the 0.42 um grid, and a negotiated-congestion router for GatPoly and Metal1" for the routing of ``ling_mand_1``, "The generator routes ling_h_1 and ling_sumsel_1, and no hand-written wire is left" for the wire of ``ling_h_1`` and "The generator places: column orders and folding from the networks and a drive factor, and the central cells at X2" for the row strings. signoff ``faults`` on every landing. A test that applies each patch to a copy is not written yet.
+     - 4
+   * - 14
+     - The platform's track file puts Metal1 at 0.48 um in y and Metal2 at 0.42 um in x. A pin over two 0.42 um Metal1 tracks holds at most one 0.48 um y. The 3.78 um row is 7.875 of those pitches, so the grid shifts by 0.06 um from row to row, and a given x lies on a 0.42 um track in one site position of seven.
+     - low
+     - The count under the platform's file gives the worst and the best over the seven x positions and the eight row phases, in both orientations. The on-grid count of both track files in the pin-access bench is being measured.
+     - The table of both track files in the pin-access notes. Row ``measure:pin-access-tracks``.
+     - 3
+   * - 15
+     - The input bars of ``ling_h_1`` and ``ling_mand_1`` run from 1.33 to 1.89 um and hold only the pad at 1.68 um, so they count one on-grid point, and ``A1`` counts none. The spec row ``pin_access`` fails from release step 3 until step 4.
+     - low
+     - Pins are lengthened where the hand-drawn routing leaves room. Every pin still below two points stands on a pending row that names it until the generator places the pins.
+     - The pending row ``ling:spec:pin_access``, which names every pin below two on-grid points.
+     - 3, 4
+
+Cases from the plan and the specification
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Release
+   * - 16
      - No check sees a wrongly wired ``C_N``. The models ignore ``C_N``, so a netlist that ties ``C_N`` of a sum cell to ``D[4]`` instead of ``DN[4]`` passes z3, Icarus, LVS and ``logic`` while the real cell never rises.
      - high
      - In part. The Verilog model of ``ling_sumsel_1`` gives X whenever ``C`` equals ``C_N``. The model of ``ling_sum0`` and a z3 proof of ``C_N = !C`` at every sum-cell instance of the block are not built yet.
      - ``tests/test_sum_select.py`` proves the X model with z3 and refutes a model without the pair. Rows ``cell:ling_sum0_1`` and ``proof:carry-pairs``.
      - 2, 4, 6
-   * - 12
+   * - 17
      - ``kit_add32`` loads our Liberty and LEF, so mapping or timing repair may place ``ling_lac3a`` or ``ling_drv_4`` in the reference, and the comparison is ling against a mixture.
      - medium
      - Not built yet. The reference is to be built without any ling view, and the comparison fails on any ling instance in its routed netlist.
      - Row ``block:kit_add32``.
      - 6
 
-Cases 11 and 12 could not be simulated in this release, since the adder and its reference do not exist yet.
+Cases 16 and 17 could not be simulated in this release, since the adder and its reference do not exist yet.
