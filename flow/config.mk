@@ -36,5 +36,9 @@ export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # shared machine, repeatable runs
-export NUM_CORES = 4
+# Stop when WORKERS is missing. The flow would take an empty NUM_CORES as every core of the machine.
+ifeq ($(strip $(WORKERS)),)
+  $(error WORKERS is not set; run the flow with make block, which passes it)
+endif
+export NUM_CORES = $(WORKERS)
 export OR_SEED = 1

@@ -47,7 +47,7 @@ The netlist goes in through `SYNTH_NETLIST_FILES`, so Yosys only copies it. Our 
 
 The platform's own track file puts Metal2 at 0.42 um in x, so whether a pin lies on a track would depend on where its cell is placed. Our tracks follow the technology LEF, and the core's corner sits on whole sites and rows from the die's origin, so each pin of a cell is on the same Metal2 track in every placement. Routing uses Metal2 to Metal5, as the platform says. The fill cells are `sg13g2_fill_1` and `sg13g2_fill_2`, without decap.
 
-Nothing may resize, buffer or remove an instance. The hook sets every instance and net dont_touch before the floorplan's timing repair runs. It runs `global_connect` first, because `global_connect` skips an instance that is dont_touch and the supplies would be left open. Timing-driven placement, port buffering, the timing repair after CTS and in global routing, and antenna repair are off. The resizer still runs and reports nothing to do. `NUM_CORES` is 4 and the detailed router's seed is 1.
+Nothing may resize, buffer or remove an instance. The hook sets every instance and net dont_touch before the floorplan's timing repair runs. It runs `global_connect` first, because `global_connect` skips an instance that is dont_touch and the supplies would be left open. Timing-driven placement, port buffering, the timing repair after CTS and in global routing, and antenna repair are off. The resizer still runs and reports nothing to do. `NUM_CORES` is `WORKERS` of the project's Makefile, 2 by default and 4 with `make block WORKERS=4`, and the detailed router's seed is 1. The flow stops when `WORKERS` is not set, since it would otherwise take every core of the machine.
 
 The platform's power grid needs a core at least 53.6 um wide and high for its TopMetal straps, so the core is at least 120 sites by 16 rows, and most of it holds fill cells.
 
