@@ -16,7 +16,7 @@ DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog
 
-.PHONY: all venv cells extract views update-views block pins signoff test clean
+.PHONY: all venv cells extract views update-views block pins pictures doc-pictures signoff test clean
 
 all: signoff
 
@@ -67,6 +67,15 @@ $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 # pin access on the routed block, as signoff's bench pins runs it
 pins: $(BLOCK)
 	$(RUN) -m flow.pin_access --threads $(WORKERS)
+
+# PNG pictures of every cell and of the routed block, in the kit's layer colours
+pictures: $(DRAWN) $(BLOCK)
+	$(RUN) -m ling.pictures cells
+	$(RUN) -m ling.pictures block
+
+# the small cell pictures of doc/cells.md, committed in doc/pictures/
+doc-pictures: $(DRAWN)
+	$(RUN) -m ling.pictures doc
 
 signoff: $(VIEWS) $(BLOCK)
 	$(SIGNOFF) run signoff/ling.toml

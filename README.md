@@ -28,6 +28,8 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 
 `make pins` counts the Metal2 access points of every pin on the routed test block, as signoff's bench `pins` does (see `doc/pin_access.md`).
 
+`make pictures` draws every cell and the routed test block as PNG into `build/pictures/`, with KLayout in the kit's layer colours, and `make doc-pictures` writes the small cell pictures of `doc/cells.md`.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
 
 ## What it needs

@@ -6,6 +6,10 @@
 
 The four stages share both inputs, and three outputs must cross them between the rows. So `A` runs in poly under the NMOS row and `B` in poly over the PMOS row, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 23 fingers.
 
+![ling_pg_1](pictures/ling_pg_1.png)
+
+The `VDD` rail runs over the PMOS row in the n-well and the `VSS` rail under the NMOS row, with the Metal1 pins `A`, `B`, `G_N`, `T_N` and `P` between the rows.
+
 ## ling_h_1
 
 `ling_h_1` forms `H_N = !(A3&B3 | A2&B2 | (A2|B2)&(A1&B1 | (A1|B1)&A0&B0))`, the complement of Ling's H of a 4-bit slice, in one stage straight from the eight operand bits ("Approaching a Nanosecond", section 2.1). The paper builds H from NOR gates 1 to 8 and their WIRE-OR; the CMOS cell is one complex stage.
@@ -13,6 +17,10 @@ The four stages share both inputs, and three outputs must cross them between the
 The pull-down nests the terms. `A3&B3` and `A2&B2` are single-finger stacks from `H_N` to `VSS`, and `(A2|B2)` leads to the inner node that feeds `A1&B1` (one and two fingers) and the chain `(A1|B1)&A0&B0` (two fingers each). The pull-up is the mirror ladder, four devices high, every device in two fingers. Each network's worst series resistance is twice that of `sg13g2_inv_1` at most, which `tests/test_sizing.py` checks. The cell has 24 devices in 43 fingers and is 31 sites wide.
 
 Every input's fingers stand side by side, with one exception each for `B2` and `B1`: their series and parallel devices share no node, so each comes in two groups that a Metal1 wire in the middle of the cell joins. Empty N columns let the N row start a new strip without a break (`Rows` allows a net change across a gate column that one row leaves empty). The N row has only two contact tracks, so the order of the columns was chosen for routability: a maze search over diffusion orders, run while the cell was designed and not kept in the project, found orders in which every N and P net fits on the contact tracks and one middle track. The `B2` and `B1` joins run above the inputs `A2` and `A1`, and the N row's contact wires below them, so their pins are the shortest, about 0.6 um and 0.29 um. A 0.29 um bar holds one Via1 and reached one access point, so `A1` has three such bars on the Metal2 tracks 18 to 20, joined by its Metal1 wire, and reaches three points (`doc/pin_access.md`).
+
+![ling_h_1](pictures/ling_h_1.png)
+
+The eight input pins and `H_N` lie between the PMOS row under `VDD` and the NMOS row over `VSS`, with `A1` drawn as three bars.
 
 ## ling_sumsel_1
 
@@ -22,11 +30,23 @@ Every input's fingers stand side by side, with one exception each for `B2` and `
 
 The column order and the routing come from a search that we ran while the cell was designed and did not keep in the project: random column orders of the complex gate, with the inverter at the left end and the NOR2 between its two halves, each routed by a negotiated-congestion router on a grid of columns and Metal1 tracks. The best orders still left two or three crossings. With a routing track beside every diffusion column, four of the nine best routed completely, and we drew the one in which the router also found room for every pin. The cell has 20 devices in 29 fingers and is 38 sites wide, wider than `ling_h_1` because of that routing room. Its pins `E`, `G` and `C` are 0.59 to 0.63 um long, which gives five access points each (`doc/pin_access.md`).
 
+![ling_sumsel_1](pictures/ling_sumsel_1.png)
+
+The inverter on `T_N` stands at the left end of both rows and the output `S` at the right, with `C`, `G` and `E` between the rows.
+
 ## ling_mand_1
 
 `ling_mand_1` is the special AND of section 3, `Y = A & !B_N & !C_N & !D_N & !E_N`. An inverter on `A` feeds a NOR5, so `A` is the slow input, as the level-shifted input is in the paper.
 
 The NOR5 pull-up is a five-high stack. Each of its devices folds into three 1.12 um fingers that share their nodes, and Metal1 over the PMOS row joins the shared nodes. The three fingers of each input are joined in poly just below the PMOS row, and the middle finger carries on down as the input's NMOS gate.
+
+![ling_mand_1](pictures/ling_mand_1.png)
+
+The PMOS row under `VDD` holds the folded stack of the NOR5, and the pins `A`, `B_N` to `E_N` and `Y` sit between the rows over the NMOS row and `VSS`.
+
+## Pictures
+
+The cell pictures are drawn by `make doc-pictures` (`python -m ling.pictures doc`) from the GDS of `make cells`, at 30 pixels per um, in the layer colours of the kit's KLayout technology. The cell boundary is the dashed purple frame. The PNG files are committed in `doc/pictures/`, and each names its generator in a text chunk. When a layout changes, `make doc-pictures` writes them anew. `make pictures` draws the same cells at 100 pixels per um, where the pin labels can be read, and the routed test block into `build/pictures/`.
 
 ## Figures
 
