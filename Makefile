@@ -6,7 +6,8 @@ RUN = $(VENV)/bin/python
 SIGNOFF ?= signoff
 WORKERS ?= 2
 
-SOURCES = $(wildcard ling/*.py)
+# the pictures draw nothing that the flow reads
+SOURCES = $(filter-out ling/pictures.py,$(wildcard ling/*.py))
 DRAWN = build/gds/.drawn
 EXTRACTED = build/extracted/.extracted
 VIEWS = build/.views
@@ -16,7 +17,7 @@ DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog
 
-.PHONY: all venv cells extract views update-views block pins pins-platform signoff test clean
+.PHONY: all venv cells extract views update-views block pins pins-platform pictures doc-pictures signoff test clean
 
 all: signoff
 
@@ -74,6 +75,15 @@ PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 pins-platform: $(BLOCK)
 	$(RUN) -m flow.pin_access --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
+
+# PNG pictures of every cell and of the routed block, in the kit's layer colours
+pictures: $(DRAWN) $(BLOCK)
+	$(RUN) -m ling.pictures cells
+	$(RUN) -m ling.pictures block
+
+# the small cell pictures of doc/cells.md, committed in doc/pictures/
+doc-pictures: $(DRAWN)
+	$(RUN) -m ling.pictures doc
 
 signoff: $(VIEWS) $(BLOCK)
 	$(SIGNOFF) run signoff/ling.toml
