@@ -48,7 +48,7 @@ MACRO ling_h_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.05 1.33 8.27 1.89 ;
+        RECT 7.09 1.33 7.31 2.245 ;
     END
   END B1
   PIN A2
@@ -64,7 +64,7 @@ MACRO ling_h_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.73 1.33 3.95 1.89 ;
+        RECT 6.61 1.33 6.83 2.245 ;
     END
   END B2
   PIN A3
@@ -80,7 +80,7 @@ MACRO ling_h_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.37 1.33 0.59 1.89 ;
+        RECT 0.37 1.115 0.59 1.89 ;
     END
   END B3
   PIN VDD
@@ -119,17 +119,14 @@ MACRO ling_h_1
       RECT 10.125 1.15 10.285 1.36 ;
       RECT 0.59 1.36 0.645 1.52 ;
       RECT 2.03 1.36 2.175 1.52 ;
-      RECT 3.445 1.36 3.73 1.52 ;
-      RECT 3.95 1.36 6.765 1.52 ;
+      RECT 3.445 1.36 6.61 1.52 ;
       RECT 8.75 1.36 9.01 1.52 ;
       RECT 9.23 1.36 9.49 1.52 ;
       RECT 10.125 1.36 13.09 1.52 ;
       RECT 14.155 1.36 14.29 1.52 ;
       RECT 5.535 1.76 5.65 2.02 ;
       RECT 13.185 1.76 13.33 1.89 ;
-      RECT 8.035 1.81 8.05 1.89 ;
-      RECT 8.27 1.81 11.355 1.89 ;
-      RECT 8.035 1.89 11.355 1.97 ;
+      RECT 7.31 1.81 11.355 1.97 ;
       RECT 13.185 1.89 13.52 1.97 ;
       RECT 13.185 1.97 13.345 2.02 ;
       RECT 0.64 2.25 1.33 2.33 ;

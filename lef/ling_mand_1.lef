@@ -22,7 +22,7 @@ MACRO ling_mand_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.37 1.33 0.59 1.89 ;
+        RECT 0.37 1.115 0.59 1.89 ;
     END
   END A
   PIN B_N
@@ -86,8 +86,7 @@ MACRO ling_mand_1
       RECT 2.255 0.99 9.25 1.07 ;
       RECT 2.255 1.07 9.01 1.15 ;
       RECT 9.23 1.07 9.25 1.15 ;
-      RECT 0.435 1.31 0.595 1.33 ;
-      RECT 0.59 1.33 0.595 1.57 ;
+      RECT 0.59 1.31 0.595 1.57 ;
       RECT 0.775 1.81 1.75 1.97 ;
       RECT 3.53 1.81 3.73 1.89 ;
       RECT 5.06 1.81 5.17 1.89 ;

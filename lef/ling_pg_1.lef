@@ -14,7 +14,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 1.29 1.07 2.21 ;
+        RECT 0.85 1.29 1.07 2.245 ;
     END
   END G_N
   PIN T_N
@@ -22,7 +22,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.25 0.86 3.47 1.75 ;
+        RECT 3.25 0.86 3.47 1.83 ;
     END
   END T_N
   PIN P
@@ -30,7 +30,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.17 0.86 5.39 1.75 ;
+        RECT 5.17 0.86 5.39 1.83 ;
     END
   END P
   PIN A
@@ -38,7 +38,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.37 1.17 0.59 1.95 ;
+        RECT 0.37 1.17 0.59 2.245 ;
     END
   END A
   PIN B
@@ -46,7 +46,7 @@ MACRO ling_pg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.81 1.17 2.03 1.95 ;
+        RECT 1.81 1.17 2.03 2.245 ;
     END
   END B
   PIN VDD
@@ -85,18 +85,16 @@ MACRO ling_pg_1
       RECT 5.66 1.21 7.585 1.37 ;
       RECT 0.59 1.62 0.595 1.88 ;
       RECT 1.595 1.67 1.81 1.83 ;
-      RECT 2.41 1.67 3.25 1.75 ;
-      RECT 5.39 1.67 6.38 1.75 ;
+      RECT 2.41 1.67 3.25 1.83 ;
+      RECT 5.39 1.67 6.38 1.83 ;
       RECT 6.56 1.67 8.555 1.83 ;
-      RECT 2.41 1.75 3.44 1.83 ;
-      RECT 5.2 1.75 6.38 1.83 ;
       RECT 2.41 1.83 2.57 2.34 ;
       RECT 6.22 1.83 6.38 2.13 ;
       RECT 7.885 1.83 8.045 2.34 ;
       RECT 3.23 2.13 4.51 2.29 ;
       RECT 6.17 2.13 6.43 2.29 ;
       RECT 8.345 2.13 9.625 2.29 ;
-      RECT 0.88 2.21 1.04 2.34 ;
+      RECT 0.88 2.245 1.04 2.34 ;
       RECT 5.66 2.485 7.075 2.645 ;
       RECT 0.13 2.84 0.39 3 ;
       RECT 1.85 2.84 2.11 3 ;

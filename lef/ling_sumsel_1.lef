@@ -54,7 +54,7 @@ MACRO ling_sumsel_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.73 1.13 15.95 2.06 ;
+        RECT 17.65 1.46 17.87 2.245 ;
     END
   END C_N
   PIN VDD
@@ -125,8 +125,7 @@ MACRO ling_sumsel_1
       RECT 5.87 1.49 10.1 1.65 ;
       RECT 10.29 1.49 11.25 1.65 ;
       RECT 12 1.49 15.47 1.65 ;
-      RECT 15.66 1.49 15.73 1.65 ;
-      RECT 15.95 1.49 17.52 1.65 ;
+      RECT 15.66 1.49 17.65 1.65 ;
       RECT 0.59 1.65 0.74 1.7 ;
       RECT 11.09 1.65 11.25 1.83 ;
       RECT 12.4 1.65 12.56 2.25 ;

@@ -39,58 +39,58 @@ library (ling_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00525643;
-      rise_capacitance : 0.00533145;
-      fall_capacitance : 0.0051814;
+      capacitance : 0.00525666;
+      rise_capacitance : 0.00533163;
+      fall_capacitance : 0.00518169;
     }
     pin (B0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00523517;
-      rise_capacitance : 0.00531904;
-      fall_capacitance : 0.00515131;
+      capacitance : 0.0052351;
+      rise_capacitance : 0.00531893;
+      fall_capacitance : 0.00515127;
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0100515;
-      rise_capacitance : 0.0102791;
-      fall_capacitance : 0.00982389;
+      capacitance : 0.0100239;
+      rise_capacitance : 0.0102514;
+      fall_capacitance : 0.00979648;
     }
     pin (B1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0112354;
-      rise_capacitance : 0.0114854;
-      fall_capacitance : 0.0109854;
+      capacitance : 0.0114369;
+      rise_capacitance : 0.0116869;
+      fall_capacitance : 0.0111868;
     }
     pin (A2) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00984569;
-      rise_capacitance : 0.00995074;
-      fall_capacitance : 0.00974065;
+      capacitance : 0.0098537;
+      rise_capacitance : 0.0099588;
+      fall_capacitance : 0.00974861;
     }
     pin (B2) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0108494;
-      rise_capacitance : 0.0109264;
-      fall_capacitance : 0.0107725;
+      capacitance : 0.011023;
+      rise_capacitance : 0.0110997;
+      fall_capacitance : 0.0109463;
     }
     pin (A3) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00462029;
-      rise_capacitance : 0.00462005;
-      fall_capacitance : 0.00462054;
+      capacitance : 0.00461963;
+      rise_capacitance : 0.00461938;
+      fall_capacitance : 0.00461988;
     }
     pin (B3) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00426413;
-      rise_capacitance : 0.00429012;
-      fall_capacitance : 0.00423814;
+      capacitance : 0.0042948;
+      rise_capacitance : 0.00432079;
+      fall_capacitance : 0.00426881;
     }
     pin (H_N) {
       direction : "output";
@@ -103,9 +103,9 @@ library (ling_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0030721;
-      rise_capacitance : 0.00307198;
-      fall_capacitance : 0.00307222;
+      capacitance : 0.00316425;
+      rise_capacitance : 0.00316413;
+      fall_capacitance : 0.00316437;
     }
     pin (B_N) {
       direction : "input";
@@ -146,16 +146,16 @@ library (ling_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0100344;
-      rise_capacitance : 0.0098475;
-      fall_capacitance : 0.0102213;
+      capacitance : 0.0100903;
+      rise_capacitance : 0.00990333;
+      fall_capacitance : 0.0102772;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0123775;
-      rise_capacitance : 0.0124298;
-      fall_capacitance : 0.0123251;
+      capacitance : 0.0124525;
+      rise_capacitance : 0.0125049;
+      fall_capacitance : 0.0124002;
     }
     pin (G_N) {
       direction : "output";
@@ -178,9 +178,9 @@ library (ling_slow_1p08V_125C) {
     pin (E) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00567816;
-      rise_capacitance : 0.00552856;
-      fall_capacitance : 0.00582777;
+      capacitance : 0.00567815;
+      rise_capacitance : 0.00552854;
+      fall_capacitance : 0.00582776;
     }
     pin (G) {
       direction : "input";
@@ -192,23 +192,23 @@ library (ling_slow_1p08V_125C) {
     pin (T_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00841828;
+      capacitance : 0.00841825;
       rise_capacitance : 0.00844586;
-      fall_capacitance : 0.00839069;
+      fall_capacitance : 0.00839065;
     }
     pin (C) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00603953;
-      rise_capacitance : 0.00613595;
-      fall_capacitance : 0.00594311;
+      capacitance : 0.00603956;
+      rise_capacitance : 0.00613597;
+      fall_capacitance : 0.00594314;
     }
     pin (C_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00526936;
-      rise_capacitance : 0.00532272;
-      fall_capacitance : 0.005216;
+      capacitance : 0.00510646;
+      rise_capacitance : 0.00516287;
+      fall_capacitance : 0.00505006;
     }
     pin (S) {
       direction : "output";

@@ -39,58 +39,58 @@ library (ling_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00553452;
-      rise_capacitance : 0.00560755;
-      fall_capacitance : 0.00546149;
+      capacitance : 0.00553478;
+      rise_capacitance : 0.00560776;
+      fall_capacitance : 0.0054618;
     }
     pin (B0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00551613;
-      rise_capacitance : 0.00559733;
-      fall_capacitance : 0.00543493;
+      capacitance : 0.00551608;
+      rise_capacitance : 0.00559726;
+      fall_capacitance : 0.00543491;
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0105395;
-      rise_capacitance : 0.0107562;
-      fall_capacitance : 0.0103228;
+      capacitance : 0.0105119;
+      rise_capacitance : 0.0107285;
+      fall_capacitance : 0.0102952;
     }
     pin (B1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0117708;
-      rise_capacitance : 0.012012;
-      fall_capacitance : 0.0115297;
+      capacitance : 0.0119731;
+      rise_capacitance : 0.0122143;
+      fall_capacitance : 0.0117318;
     }
     pin (A2) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0102951;
-      rise_capacitance : 0.0103972;
-      fall_capacitance : 0.010193;
+      capacitance : 0.0103031;
+      rise_capacitance : 0.0104052;
+      fall_capacitance : 0.010201;
     }
     pin (B2) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0112827;
-      rise_capacitance : 0.0113563;
-      fall_capacitance : 0.0112092;
+      capacitance : 0.0114564;
+      rise_capacitance : 0.0115297;
+      fall_capacitance : 0.0113831;
     }
     pin (A3) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00479866;
-      rise_capacitance : 0.00479841;
-      fall_capacitance : 0.00479892;
+      capacitance : 0.004798;
+      rise_capacitance : 0.00479774;
+      fall_capacitance : 0.00479826;
     }
     pin (B3) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00444543;
-      rise_capacitance : 0.00447262;
-      fall_capacitance : 0.00441825;
+      capacitance : 0.0044761;
+      rise_capacitance : 0.00450328;
+      fall_capacitance : 0.00444893;
     }
     pin (H_N) {
       direction : "output";
@@ -103,9 +103,9 @@ library (ling_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00319056;
-      rise_capacitance : 0.00319044;
-      fall_capacitance : 0.00319068;
+      capacitance : 0.0032827;
+      rise_capacitance : 0.00328259;
+      fall_capacitance : 0.00328281;
     }
     pin (B_N) {
       direction : "input";
@@ -146,16 +146,16 @@ library (ling_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01036;
-      rise_capacitance : 0.0101735;
-      fall_capacitance : 0.0105466;
+      capacitance : 0.0104159;
+      rise_capacitance : 0.0102293;
+      fall_capacitance : 0.0106025;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0129195;
-      rise_capacitance : 0.0129717;
-      fall_capacitance : 0.0128673;
+      capacitance : 0.0129947;
+      rise_capacitance : 0.0130468;
+      fall_capacitance : 0.0129425;
     }
     pin (G_N) {
       direction : "output";
@@ -178,9 +178,9 @@ library (ling_typ_1p20V_25C) {
     pin (E) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00587056;
-      rise_capacitance : 0.00573956;
-      fall_capacitance : 0.00600157;
+      capacitance : 0.00587055;
+      rise_capacitance : 0.00573955;
+      fall_capacitance : 0.00600156;
     }
     pin (G) {
       direction : "input";
@@ -199,16 +199,16 @@ library (ling_typ_1p20V_25C) {
     pin (C) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00629389;
-      rise_capacitance : 0.00638826;
+      capacitance : 0.0062939;
+      rise_capacitance : 0.00638827;
       fall_capacitance : 0.00619953;
     }
     pin (C_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00544765;
-      rise_capacitance : 0.00550087;
-      fall_capacitance : 0.00539444;
+      capacitance : 0.00528521;
+      rise_capacitance : 0.00534147;
+      fall_capacitance : 0.00522895;
     }
     pin (S) {
       direction : "output";

@@ -5,6 +5,12 @@ from .layout import Rows, contact, gate_contact, pin, poly, track, wire
 from .network import DescriptionError, Stage, fet, parallel, series
 
 
+# Pin ends that hold a whole Via1 pad, 0.29 um long along the pin, on the
+# Metal1 track at 1.26 um (from below) or at 2.10 um (from above)
+PAD_BOTTOM = 1.115
+PAD_TOP = 2.245
+
+
 def right(column):
     return (column, "right")
 
@@ -41,7 +47,7 @@ def ling_mand_1():
 
         # inverter on A
         wire("A", gate_contact(1, "m_low")),
-        pin("A", 1, "m_pin", "m_high"),
+        pin("A", 1, PAD_BOTTOM, "m_high"),
         wire("AN", contact(2, "n_high"), contact(2, "p1")),
         wire("AN", (2, "m_high"), gate_contact(3, "m_high")),
         poly("AN", (3, "bar_p"), (7, "bar_p")),
@@ -115,8 +121,8 @@ def ling_pg_1():
         poly("TN", (15, "bar_p"), (17, "bar_p")),
         wire("A", gate_contact(1, "mid")),
         wire("B", gate_contact(5, "mid"), (track(4), "mid")),
-        pin("A", 1, "pin_low", "pin_high"),
-        pin("B", 4, "pin_low", "pin_high"),
+        pin("A", 1, "pin_low", PAD_TOP),
+        pin("B", 4, "pin_low", PAD_TOP),
 
         # supplies
         wire("VSS", contact(6, "n_low"), (6, "vss")),
@@ -134,12 +140,13 @@ def ling_pg_1():
         # generate
         wire("G_N_n1", contact(0, "n_low"), contact(4, "n_low")),
         wire("G_N", contact(2, "n_high"), contact(2, "p1")),
-        pin("G_N", 2, "n_high", "p1"),
+        pin("G_N", 2, "n_high", PAD_TOP),
 
         # transmit
         wire("T_N", contact(8, "n_low"), contact(8, "n_high"), (8, "mid"), (right(6), "mid"), contact(right(6), "p1")),
         wire("T_N_p1", contact(8, "p1"), contact(12, "p1")),
-        pin("T_N", 7, "n_low", "mid"),
+        # T_N and P run to the top of their wires, far enough for the pad on the track at 1.68 um
+        pin("T_N", 7, "n_low", 1.83),
 
         # inner transmit for the XOR
         wire("TN", contact(22, "n_high"), (22, "mid"), gate_contact(17, "mid")),
@@ -149,7 +156,7 @@ def ling_pg_1():
         # propagate
         wire("P", contact(right(12), "n_low"), contact(16, "n_low")),
         wire("P", contact(right(12), "n_low"), (right(12), "mid"), (16, "mid"), contact(16, "p1", across=True)),
-        pin("P", 11, "n_low", "mid"),
+        pin("P", 11, "n_low", 1.83),
         wire("P_n1", contact(14, "n_high"), contact(20, "n_high")),
         wire("P_p1", contact(14, "p2"), contact(18, "p2")),
     ]
@@ -237,18 +244,18 @@ def ling_h_1():
         wire("A3", gate_contact(7, "m_low"), (track(4), "m_low")),
         wire("B2", gate_contact(11, "m_low"), gate_contact(21, "m_low")),
         wire("A2", gate_contact(17, "m_high")),
-        wire("B1", gate_contact(27, "m_high"), gate_contact(37, "m_high")),
+        wire("B1", (track(15), "m_high"), gate_contact(27, "m_high"), gate_contact(37, "m_high")),
         wire("A1", (track(18), "m_low"), gate_contact(31, "m_low"), (track(20), "m_low")),
         wire("A0", gate_contact(43, "m_high")),
         wire("B0", gate_contact(47, "m_low"), (track(30), "m_low")),
         wire("A0", (43, "m_high"), (track(28), "m_high")),
 
         # pins on the Metal2 tracks
-        pin("B3", 1, "m_pin", "m_high"),
+        pin("B3", 1, PAD_BOTTOM, "m_high"),
         pin("A3", 4, "m_pin", "m_high"),
-        pin("B2", 8, "m_pin", "m_high"),
+        pin("B2", 14, "m_pin", PAD_TOP),
         pin("A2", 12, "mid", "p1"),
-        pin("B1", 17, "m_pin", "m_high"),
+        pin("B1", 15, "m_pin", PAD_TOP),
         # A1 has no room above or below, so it takes three tracks
         pin("A1", 18, "m_pin", 1.62),
         pin("A1", 19, "m_pin", 1.62),
@@ -318,7 +325,7 @@ def ling_sumsel_1():
              gate_contact(25, upper, across=True)),
         poly("C_N", (35, "bar_p"), (37, "bar_p")),
         wire("C_N", gate_contact(35, "m_low", across=True), gate_contact(37, "m_low", across=True),
-             gate_contact(39, "m_low", across=True)),
+             gate_contact(39, "m_low", across=True), (track(37), "m_low")),
 
         # inner inverter, T
         poly("T", (7, "bar_p"), (9, "bar_p")),
@@ -361,7 +368,7 @@ def ling_sumsel_1():
         pin("G", 12, 1.47, 2.06),
         pin("T_N", 1, 1.13, 2.88),
         pin("C", 9, 1.47, 2.06),
-        pin("C_N", 33, 1.13, 2.06),
+        pin("C_N", 37, "m_pin", PAD_TOP),
     ]
     return Cell(
         name="ling_sumsel_1",

@@ -12,7 +12,7 @@ The four stages share both inputs, and three outputs must cross them between the
 
 The pull-down nests the terms. `A3&B3` and `A2&B2` are single-finger stacks from `H_N` to `VSS`, and `(A2|B2)` leads to the inner node that feeds `A1&B1` (one and two fingers) and the chain `(A1|B1)&A0&B0` (two fingers each). The pull-up is the mirror ladder, four devices high, every device in two fingers. Each network's worst series resistance is twice that of `sg13g2_inv_1` at most, which `tests/test_sizing.py` checks. The cell has 24 devices in 43 fingers and is 31 sites wide.
 
-Every input's fingers stand side by side, with one exception each for `B2` and `B1`: their series and parallel devices share no node, so each comes in two groups that a Metal1 wire in the middle of the cell joins. Empty N columns let the N row start a new strip without a break (`Rows` allows a net change across a gate column that one row leaves empty). The N row has only two contact tracks, so the order of the columns was chosen for routability: a maze search over diffusion orders, run while the cell was designed and not kept in the project, found orders in which every N and P net fits on the contact tracks and one middle track. The `B2` and `B1` joins run above the inputs `A2` and `A1`, and the N row's contact wires below them, so their pins are the shortest, about 0.6 um and 0.29 um. A 0.29 um bar holds one Via1 and reached one access point, so `A1` has three such bars on the Metal2 tracks 18 to 20, joined by its Metal1 wire, and reaches three points (`doc/pin_access.md`).
+Every input's fingers stand side by side, with one exception each for `B2` and `B1`: their series and parallel devices share no node, so each comes in two groups that a Metal1 wire in the middle of the cell joins. Empty N columns let the N row start a new strip without a break (`Rows` allows a net change across a gate column that one row leaves empty). The N row has only two contact tracks, so the order of the columns was chosen for routability: a maze search over diffusion orders, run while the cell was designed and not kept in the project, found orders in which every N and P net fits on the contact tracks and one middle track. The `B2` and `B1` joins run above the inputs `A2` and `A1`, and the N row's contact wires below them, so their pins are the shortest, about 0.6 um and 0.29 um. A 0.29 um bar holds one Via1 and reached one access point, so `A1` has three such bars on the Metal2 tracks 18 to 20, joined by its Metal1 wire. They gave three points in the old count, which took points at any y (Pin access, Results), but no Via1 pad on them is centred on a Metal1 track, so `A1` reaches no point that is on-grid in both directions. `B3` reaches down to 1.115 um, and `B2` and `B1` stand on the Metal2 tracks 14 and 15, clear of the P contact wires, and run up to 2.245 um, so each of the three holds a Via1 pad on two Metal1 tracks. `A3`, `A2`, `A0` and `B0` hold one, between wires of other nets.
 
 ## ling_sumsel_1
 
@@ -20,7 +20,7 @@ Every input's fingers stand side by side, with one exception each for `B2` and `
 
 `T_N` runs in poly under the NMOS row, from the inverter at the left end to the complex gate, which narrows the NMOS row to 0.64 um. `E` and `NEG` take two fingers there, and every network stays within twice the series resistance of `sg13g2_inv_1`. Each column keeps 0.4 um from the one before, so that a Metal1 track passes beside every contact, and Metal1 also runs under the NMOS row and just under the PMOS row. For this cell the generator learnt two things: a column left free for routing, where both rows break (`-` in both rows), and gate contacts with their Metal1 end caps across the wire.
 
-The column order and the routing come from a search that we ran while the cell was designed and did not keep in the project: random column orders of the complex gate, with the inverter at the left end and the NOR2 between its two halves, each routed by a negotiated-congestion router on a grid of columns and Metal1 tracks. The best orders still left two or three crossings. With a routing track beside every diffusion column, four of the nine best routed completely, and we drew the one in which the router also found room for every pin. The cell has 20 devices in 29 fingers and is 38 sites wide, wider than `ling_h_1` because of that routing room. Its pins `E`, `G` and `C` are 0.59 to 0.63 um long, which gives five access points each (`doc/pin_access.md`).
+The column order and the routing come from a search that we ran while the cell was designed and did not keep in the project: random column orders of the complex gate, with the inverter at the left end and the NOR2 between its two halves, each routed by a negotiated-congestion router on a grid of columns and Metal1 tracks. The best orders still left two or three crossings. With a routing track beside every diffusion column, four of the nine best routed completely, and we drew the one in which the router also found room for every pin. The cell has 20 devices in 29 fingers and is 38 sites wide, wider than `ling_h_1` because of that routing room. Its pins `E`, `G` and `C` are 0.59 to 0.63 um long and hold a Via1 pad on one Metal1 track each, between wires of other nets. They gave five access points each in the old count, which took points at any y (Pin access, Results). `C_N` stands at the end of its wire, on Metal2 track 37, and holds pads on two Metal1 tracks.
 
 ## ling_mand_1
 
