@@ -288,8 +288,8 @@ def geometric_points(width, height, pins, orientation, rules, units):
     boxes, long side either way, and the smallest Metal2 pad around its cut
     keeps the Metal2 spacing from every other pin. Its y is taken where the
     router looks: on the Metal1 tracks and half tracks, with the pad flush
-    with either end, and at the box's centre where fewer than three Metal1
-    tracks cross the box.
+    with either end, and at the box's centre, down on the manufacturing grid,
+    where fewer than three Metal1 tracks cross the box.
     """
     pitch = round(template.SITE_WIDTH * units)
     half_track = round(template.METAL1_PITCH * units) // 2
@@ -298,6 +298,7 @@ def geometric_points(width, height, pins, orientation, rules, units):
     along = round((cut + rules.via1_endcap) * units)
     landing = round((cut + rules.via1_top_enclosure) * units)
     space = rules.metal2_space * units
+    grid = round(rules.grid * units)
     boxes = {pin: [placed(box, orientation, width, height) for box in found] for pin, found in pins.items()}
 
     result = {}
@@ -312,7 +313,7 @@ def geometric_points(width, height, pins, orientation, rules, units):
                     candidates = set(range(-(-bottom // half_track) * half_track, top + 1, half_track))
                     candidates |= {bottom + half_y, top - half_y}
                     if len([y for y in candidates if y % (2 * half_track) == 0]) < 3:
-                        candidates.add((bottom + top) // 2)
+                        candidates.add((bottom + top) // 2 // grid * grid)
                     for y in candidates:
                         if y - half_y < bottom or y + half_y > top:
                             continue
@@ -512,15 +513,24 @@ def phases_met(runs, master):
     return found
 
 
+@dataclass(frozen=True)
+class Spread:
+    worst: int
+    best: int
+    passing: int                    # runs with at least LEAST_POINTS on-grid points
+    runs: int
+
+
 def spread(runs):
-    """(master, orientation, pin) -> (worst, best) on-grid count over the runs that hold it."""
+    """(master, orientation, pin) -> Spread of its on-grid count over the runs that hold it."""
     values = defaultdict(list)
     for records in runs:
         for key, found in count([records]).items():
             values[key].append(found.points)
     if not values:
         raise PinAccessError("no pin was counted")
-    return {key: (min(found), max(found)) for key, found in values.items()}
+    return {key: Spread(min(found), max(found), sum(value >= LEAST_POINTS for value in found), len(found))
+            for key, found in values.items()}
 
 
 def measure_platform(odb, track_file, folder, cells, jobs=2, orientations=("R0", "MX")):
@@ -562,13 +572,15 @@ def measure_platform(odb, track_file, folder, cells, jobs=2, orientations=("R0",
 
 
 def platform_table(spreads, library, kit, ours):
-    lines = ["| Cell | Pin | Orientation | Worst | Best | Our tracks |", "|---|---|---|---|---|---|"]
+    lines = ["| Cell | Pin | Orientation | Worst | Best | Phases with two or more | Block's tracks |",
+             "|---|---|---|---|---|---|---|"]
     for group in (sorted(library), sorted(kit)):
         for key in sorted(key for key in spreads if key[0] in group):
             master, orientation, pin = key
-            worst, best = spreads[key]
+            found = spreads[key]
             here = ours[key].points if key in ours else "not counted"
-            lines.append(f"| {master} | {pin} | {orientation} | {worst} | {best} | {here} |")
+            lines.append(f"| {master} | {pin} | {orientation} | {found.worst} | {found.best} "
+                         f"| {found.passing} of {found.runs} | {here} |")
     return "\n".join(lines) + "\n"
 
 
@@ -635,8 +647,8 @@ def main(arguments=None):
 
     if platform:
         spreads, cells, neighbours_met, phases = platform
-        worst_ours = min(worst for key, (worst, _) in spreads.items() if key[0] in cells)
-        worst_kit = min(worst for key, (worst, _) in spreads.items() if key[0] in neighbours_met)
+        worst_ours = min(found.worst for key, found in spreads.items() if key[0] in cells)
+        worst_kit = min(found.worst for key, found in spreads.items() if key[0] in neighbours_met)
         write_report(options.report, "platform.md", [
             "# Pin access under the platform's track file", "",
             f"On-grid points of pin_access with -min_access_points {ALL_POINTS} on {options.odb}, with the tracks "

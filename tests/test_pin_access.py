@@ -209,6 +209,12 @@ def test_a_bar_of_0p56_um_has_four_points_by_geometry():
         (480, 2035), (480, 2100), (480, 2170), (480, 2305)}
 
 
+def test_the_centre_of_a_bar_lies_on_the_manufacturing_grid():
+    # a bar from 1.115 to 1.89 um has its centre at 1.5025 um; OpenROAD puts the via at 1.500
+    points = pin_access.geometric_points(1920, 3780, {"A": [(370, 1115, 590, 1890)]}, "R0", rules(), 1000)["A"]
+    assert (480, 1500) in points and (480, 1502) not in points
+
+
 @pytest.mark.parametrize("top, points", [(1619, 0), (1620, 1)])
 def test_a_bar_just_shorter_than_the_pad_has_no_point(top, points):
     pins = {"A": [(370, 1330, 590, top)]}
@@ -337,10 +343,11 @@ def test_no_phases_for_a_zero_pitch():
         pin_access.phase_count(480, 0)
 
 
-def platform_run(y, points):
+def platform_run(y, points, x=1620):
     text = records(points).replace("track Metal1 Y 0 40 420", "track Metal1 Y 0 40 480").replace(
         "track Metal2 X 0 100 480", "track Metal2 X 0 100 420")
-    return pin_access.read_records(text.replace(" 1440 0 1\n", f" 1620 {y} 1\n").replace(" 960 0 0\n", f" 1140 {y} 0\n"))
+    return pin_access.read_records(text.replace(" 1440 0 1\n", f" {x} {y} 1\n").replace(
+        " 960 0 0\n", f" {x - 480} {y} 0\n"))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -349,8 +356,16 @@ def test_worst_and_best_over_phases_in_either_order(order):
     runs = [platform_run(0, [KIT_POINT, "ling_test_1 A 480 1440 Metal1 1"]),
             platform_run(3780, [KIT_POINT, "ling_test_1 A 480 1440 Metal1 1"])][::order]
     spreads = pin_access.spread(runs)
-    assert spreads[("ling_test_1", "R0", "A")] == (0, 1)
+    assert spreads[("ling_test_1", "R0", "A")] == pin_access.Spread(0, 1, 0, 2)
     assert pin_access.phases_met(runs, "ling_test_1") == {(360, 0), (360, 420)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phases_with_two_points_are_counted_in_either_order(order):
+    # Y at x 2940 lies on a 0.42 um track, at y 1440 and 1920 on 0.48 um tracks in the row at 0 only
+    points = [KIT_POINT, "ling_test_1 Y 1440 1440 Metal1 1", "ling_test_1 Y 1440 1920 Metal1 1"]
+    runs = [platform_run(0, points, 1500), platform_run(3780, points, 1500)][::order]
+    assert pin_access.spread(runs)[("ling_test_1", "R0", "Y")] == pin_access.Spread(0, 2, 1, 2)
 
 
 def test_a_run_with_no_pin_has_no_spread():
