@@ -69,8 +69,8 @@ $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 pins: $(BLOCK)
 	$(RUN) -m flow.pin_access --threads $(WORKERS)
 
-# the same, and again under the platform's own track file at every phase;
-# about 20 minutes on 6 cores, so CI leaves it out
+# the same, and again under the platform's own track file at every phase.
+# About two hours of one core's time, so CI leaves it out.
 PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 pins-platform: $(BLOCK)

@@ -113,13 +113,13 @@ In the changed plan the generator places and routes every cell from its networks
    * - 14
      - The platform's track file puts Metal1 at 0.48 um in y and Metal2 at 0.42 um in x. A pin over two 0.42 um Metal1 tracks holds at most one 0.48 um y. The 3.78 um row is 7.875 of those pitches, so the grid shifts by 0.06 um from row to row, and a given x lies on a 0.42 um track in one site position of seven.
      - low
-     - The count under the platform's file gives the worst and the best over the seven x positions and the eight row phases, in both orientations. The on-grid count of both track files in the pin-access bench is being measured.
-     - The table of both track files in the pin-access notes. Row ``measure:pin-access-tracks``.
+     - Done. ``make pins-platform`` replaces the tracks of the routed block with the platform's file and counts the on-grid points of each cell and its two kit neighbours at all 56 phases, in both orientations, with the worst and the best count.
+     - The table of both track files in the pin-access notes, from ``make pins-platform``, which CI leaves out for its length. Tests of the phases and of the worst and best in ``tests/test_pin_access.py``.
      - 3
    * - 15
      - The input bars of ``ling_h_1`` and ``ling_mand_1`` run from 1.33 to 1.89 um and hold only the pad at 1.68 um, so they count one on-grid point, and ``A1`` counts none. The spec row ``pin_access`` fails from release step 3 until step 4.
      - low
-     - Pins are lengthened where the hand-drawn routing leaves room. Every pin still below two points stands on a pending row that names it until the generator places the pins.
+     - In part. Ten pins were lengthened over two Metal1 tracks where the hand-drawn routing left room. Twelve pins still reach one on-grid point, or none for ``A1``, and stand on a pending row that names them until the generator places the pins.
      - The pending row ``ling:spec:pin_access``, which names every pin below two on-grid points.
      - 3, 4
 

@@ -636,6 +636,10 @@ def main(arguments=None):
     report += [f"- {line}" for line in lines] or ["None."]
     write_report(options.report, "report.md", report)
 
+    for master, orientation, pin in sorted(ours):
+        found = ours[(master, orientation, pin)]
+        print(f"pin {master} {pin} {orientation}: {found.points} on-grid, {found.x_points} with x on a Metal2 track, "
+              f"{found.tracks} Metal2 tracks, {default[(master, orientation, pin)].points} on-grid in the default run")
     for line in lines:
         print(f"below two: {line}")
     print(f"least_points = {least_ours}")

@@ -414,6 +414,8 @@ def test_main_prints_the_figures_and_passes(tmp_path, capsys, monkeypatch):
     printed = capsys.readouterr().out
     assert "least_points = 1\n" in printed and "least_tracks = 1\n" in printed and "pins_below_two = 1\n" in printed
     assert "below two: ling_test_1 A R0: 1 point" in printed
+    assert ("pin ling_test_1 Y R0: 2 on-grid, 2 with x on a Metal2 track, 1 Metal2 tracks, "
+            "2 on-grid in the default run") in printed
     assert "- ling_test_1 A R0: 1 point" in (tmp_path / "report.md").read_text()
 
 

@@ -17,20 +17,36 @@ The rest of the plan's cells, drives and the adder are listed in `signoff/pendin
 
 ## Use
 
+The project expects the team's shared folder beside its root, as `../shared`. `signoff lock` compares the locked files there (`../shared/lock/signoff/ling.limits.toml`, the specification's limits) with the project's copies, and `signoff run` makes the same comparison as its `lock` check. Our copy in `signoff/` is never edited by hand.
+
 On a fresh machine, from the repository's root:
 
     make
     make test
 
-`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them.
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default.
+
+On two cores `make` takes about 7 minutes before `signoff run`, which takes about 6 more. The Python packages take about 570 MB in `.venv`, and `build/` holds about 70 MB after a whole run.
 
 Every view is written into `build/` first, and signoff checks those fresh files. Its `rebuilt` check compares them with the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`. When a change to the views is meant, `make update-views` copies the fresh views over the committed ones, to be committed with the change.
 
-`make pins` counts the Metal2 access points of every pin on the routed test block, as signoff's bench `pins` does (see `doc/pin_access.md`).
+| What | Where |
+|---|---|
+| layouts (GDS) and schematics | `build/gds/`, `build/cells/` |
+| extracted netlists | `build/extracted/` |
+| fresh LEF, Liberty and Verilog | `build/lef/`, `build/lib/`, `build/verilog/` |
+| the routed test block | `build/block/results/ihp-sg13g2/ling_test_block/base/` (`6_final.odb`, `6_final.gds`), with the flow's log in `build/block/flow.log` |
+| signoff's verdict, figures and items | `build/signoff/ling/report.json`, with each tool's script and log beside it |
+| pin access | `build/pin_access/report.md` |
+| pictures | `build/pictures/` |
+
+`make pins` counts the on-grid Metal2 access points of every pin on the routed test block, as signoff's bench `pins` does. `make pins-platform` counts them again under the ORFS platform's own track file, at every phase of its pitches against the site and the row. It takes about two hours of one core's time, 23 minutes with `WORKERS=6` on an 8-core machine, and CI leaves it out (see `doc/pin_access.md`).
 
 `make pictures` draws every cell and the routed test block as PNG into `build/pictures/`, with KLayout in the kit's layer colours, and `make doc-pictures` writes the small cell pictures of `doc/cells.md`.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, with its reason.
+## The verdict
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `signoff/pending` holds rows, the expected last line is `SIGNOFF OPEN`: everything that failed stands on the pending list with its reason, and the run exits 0. Each failing item is still printed, with the row's reason after it in brackets (`[open: ...]`). A `fail` line under an `OPEN` check is such an open item. A line that starts with `error` is an item that could not run at all, and it too is open only where a pending row covers it. Today these are the `arcs` runs of each cell at each corner, which find no timing arc to simulate because our Liberty has no timing tables before the characterisation release. The row `ling:arcs` covers them. Rows whose keys start with `ling:` are signoff items. The other keys are our own, for parts of the specification that are not built yet. `SIGNOFF FAIL` means that something failed that no row covers. CI prints the pending list after the verdict.
 
 ## What it needs
 
@@ -53,6 +69,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `signoff/` | `ling.toml`, the locked `ling.limits.toml`, `pending` |
 | `flow/` | ORFS configuration, the netlist writer of the routed test block and the pin-access measurement |
 | `tests/` | pytest tests, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design notes, pin access, the flexcell study and the design review table |
+| `doc/` | design notes, pin access, the flexcell study, the design review table and the cell pictures |
 
 GDS, extracted netlists, simulation output and the fresh views stay in `build/` and are never committed.

@@ -1,52 +1,93 @@
 # Pin access
 
-The specification asks that every signal pin reach at least two on-grid Metal2 access points, measured and not assumed (architecture, Pin access). We count them on the routed test block, where each ling cell stands once in an R0 row and once in an MX row between an `sg13g2_buf_1` and an `sg13g2_inv_1`.
+The specification asks that every signal pin reach at least two on-grid Metal2 access points, measured and not assumed (architecture, Pin access). We count them on the routed test block, where each ling cell stands once in an R0 row and once in an MX row between an `sg13g2_buf_1` and an `sg13g2_inv_1`, and we count the two kit cells beside ours in the same way.
 
 ## How we count
 
-`flow/pin_access.py` runs the detailed router's own analysis, `pin_access`, on the block's final database, with the flow's routing layers (Metal2 to Metal5). A point counts when its via goes up to Metal2 and its x lies on a Metal2 track of the cell, a whole number of 0.48 um sites from the cell's origin. Points at the same place count once. The two kit cells that abut our cells are counted in the same way.
+`flow/pin_access.py` runs the detailed router's own analysis, `pin_access`, on the block's final database, with the flow's routing layers (Metal2 to Metal5). A point counts when its via goes up to Metal2, its x lies on a Metal2 track and its y on a Metal1 track. This is what OpenROAD calls on-grid in both directions. The tracks are read from the block's database, as the flow made them (`flow/make_tracks.tcl`, 0.48 um in x and 0.42 um in y), and the measurement fails if the Metal2 or the Metal1 grid is missing. Points at the same place count once.
 
-`pin_access` stops at about three points per pin by default. We run it with `-min_access_points 100`, above the largest set of any pin in the block, so that it goes through every kind of point, and give the default count beside it. The measurement fails if a pin reaches 100 points, since the set could then be cut short.
+For each pin and orientation the count gives four figures.
 
-OpenROAD keeps each orientation's points apart in its database but gives no Tcl or Python call for that grouping, so the script runs each orientation alone. It drops the instances of the other orientation from the database in memory, and since every row of the block holds one orientation, each instance kept still has its row neighbours.
+| Figure | Meaning |
+|---|---|
+| On-grid points | the specification's count |
+| On-grid, default run | the same with `pin_access`'s default, which stops at about three points per pin |
+| x on a Metal2 track | points whose x lies on a track, at any y, which is what this page counted before the on-grid rule |
+| Metal2 tracks | distinct Metal2 tracks that the on-grid points reach, our goal being two |
 
-signoff runs the count as the bench `pins` of `signoff/ling.toml`. The spec row `pin_access` holds the least count over all our pins and both orientations to at least two, and the stretch row `pin_access_goal` prints it against our goal of three. The pins below two are printed in CI's output and listed in `build/pin_access/report.md`, with the full table. `make pins` runs the same count by hand.
+`pin_access` runs with `-min_access_points 100`, above the largest set of any pin in the block, so that it goes through every kind of point. The measurement fails if a pin reaches 100 points, since the set could then be cut short. OpenROAD keeps each orientation's points apart in its database but gives no Tcl or Python call for that grouping, so the script runs each orientation alone, with the instances of the other orientation dropped from the database in memory. Each row of the block holds one orientation, so each instance kept still has its row neighbours.
+
+signoff runs the count as the bench `pins` of `signoff/ling.toml`. The locked spec row `pin_access` holds the least on-grid count over all our pins and both orientations to at least two, and the stretch row `pin_access_goal` holds the least number of Metal2 tracks to two. The bench prints every pin's figures and lists the pins below two, which CI prints too. `build/pin_access/report.md` holds the full table, and `make pins` runs the same count by hand.
 
 ## Results
 
-From `make pins` on the tree of the commit that adds this page, on this machine (OpenROAD 26Q2). The bench `pins` in the CI run on a clean clone of that tree wrote the same table. Both orientations gave the same counts for every pin.
+From `make pins-platform`, which makes the count of `make pins` first, on the tree of commit c8b2d7e with the block of `make block WORKERS=4`, on this machine (OpenROAD 26Q2). Both orientations gave the same figures for every pin.
 
-| Cell | Pin | Points | Points, default run | Metal2 tracks |
-|---|---|---|---|---|
-| `ling_pg_1` | A | 7 | 4 | 1 |
-| `ling_pg_1` | B | 6 | 3 | 1 |
-| `ling_pg_1` | G_N | 7 | 4 | 1 |
-| `ling_pg_1` | P | 6 | 3 | 1 |
-| `ling_pg_1` | T_N | 6 | 3 | 1 |
-| `ling_mand_1` | A, B_N, C_N, D_N, E_N | 5 | 5 | 1 |
-| `ling_mand_1` | Y | 7 | 3 | 1 |
-| `ling_h_1` | A0, A3, B0, B1, B2 | 5 | 5 | 1 |
-| `ling_h_1` | A1 | 3 | 3 | 3 |
-| `ling_h_1` | A2, B3 | 6 | 3 | 1 |
-| `ling_h_1` | H_N | 7 | 3 | 1 |
-| `ling_sumsel_1` | C, E, G | 5 | 3 or 5 | 1 |
-| `ling_sumsel_1` | C_N | 6 | 3 | 1 |
-| `ling_sumsel_1` | S | 8 | 3 | 1 |
-| `ling_sumsel_1` | T_N | 9 | 3 | 1 |
-| `sg13g2_buf_1` | A | 6 | 6 | 1 |
-| `sg13g2_buf_1` | X | 15 | 3 | 1 |
-| `sg13g2_inv_1` | A | 6 | 6 | 1 |
-| `sg13g2_inv_1` | Y | 15 | 6 | 1 |
+| Cell | Pin | On-grid points | On-grid, default run | x on a Metal2 track | Metal2 tracks |
+|---|---|---|---|---|---|
+| `ling_pg_1` | A | 3 | 3 | 6 | 1 |
+| `ling_pg_1` | B, G_N | 2 | 2 | 5, 6 | 1 |
+| `ling_pg_1` | P, T_N | 2 | 2 | 7 | 1 |
+| `ling_mand_1` | A | 2 | 2 | 6 | 1 |
+| `ling_mand_1` | B_N, C_N, D_N, E_N | 1 | 1 | 5 | 1 |
+| `ling_mand_1` | Y | 3 | 3 | 7 | 1 |
+| `ling_h_1` | A0, A3, B0 | 1 | 1 | 5 | 1 |
+| `ling_h_1` | A1 | 0 | 0 | 3 | 0 |
+| `ling_h_1` | A2 | 1 | 1 | 6 | 1 |
+| `ling_h_1` | B1, B3 | 2 | 2 | 6 | 1 |
+| `ling_h_1` | B2 | 2 | 2 | 5 | 1 |
+| `ling_h_1` | H_N | 3 | 3 | 7 | 1 |
+| `ling_sumsel_1` | C, E, G | 1 | 1 | 5 | 1 |
+| `ling_sumsel_1` | C_N | 2 | 2 | 5 | 1 |
+| `ling_sumsel_1` | S | 3 | 3 | 8 | 1 |
+| `ling_sumsel_1` | T_N | 3 | 3 | 9 | 1 |
+| `sg13g2_buf_1` | A | 1 | 1 | 6 | 1 |
+| `sg13g2_buf_1` | X | 3 | 3 | 15 | 1 |
+| `sg13g2_inv_1` | A | 1 | 1 | 6 | 1 |
+| `sg13g2_inv_1` | Y | 6 | 6 | 15 | 1 |
 
-Every pin of ours reaches three points or more, and the least is 3, on `A1` of `ling_h_1`. The kit's inputs reach 6 and its outputs 15. Before this count, `A1` was a single bar of 0.29 um, one Via1 long, and reached one point in each orientation. It now has three such bars on the tracks 18 to 20, joined by its Metal1 wire, and the other pins kept their lengths.
+Fourteen of our 26 pins reach two on-grid points or more, and twelve do not. `A1` of `ling_h_1` reaches none, and the spec row fails on it. The twelve stand on the pending row `ling:spec:pin_access` until the generator places the pins. Every pin reaches one Metal2 track, so the goal of two is not met either. The kit's inputs reach one on-grid point too.
 
-The points of each pin but `A1` lie on one Metal2 track, 0.07 to 0.15 um apart in y: on the Metal1 tracks and half tracks, with the via pad flush with either end of the pin, and at the pin's centre. A 0.56 um input bar gives five of them. So the count says that a via fits, not that two nets can reach a pin from two directions. Only `A1` reaches more than one Metal2 track. The kit's pins reach one track too, here. Their wider Metal1 also gives the router points off the tracks, 21 to 72 per pin, where ours give 6 to 18, each 5 nm beside the track.
+Before this count, pins were counted by x alone, and every pin of ours reached three points or more. On a 0.56 um input bar those five points were one on-grid point, one at a half track, two with the via pad flush with either end of the bar and one at the bar's centre. A pin reaches two on-grid points when its bar holds a whole Via1 pad (0.29 um along the bar) on two Metal1 tracks 0.42 um apart, so a bar of 0.71 um at least. We lengthened ten pins that way where the hand-drawn routing of the cells left room, and the cell notes say which and what blocks the others. OpenROAD also takes a pad that overhangs the end of a bar where the overhang meets no other shape, which gives `A` of `ling_pg_1` its third point.
+
+## Under the platform's track file
+
+The ORFS platform's own track file puts Metal2 tracks 0.42 um apart in x and Metal1 tracks 0.48 um apart in y, while the site is 0.48 um wide and the row 3.78 um high. Under it, whether a pin lies on a track depends on where its cell is placed. Seven sites make eight Metal2 pitches, so a cell meets the Metal2 tracks at seven phases in x. Eight rows make 63 Metal1 pitches, so it meets the Metal1 tracks at eight phases in y. `make pins-platform` counts every cell of ours again at all 56 phases, in both orientations. For each cell and orientation it keeps the cell and its two kit neighbours in the database, replaces the block's tracks by the platform's file, and moves the three instances by whole sites and rows before each run. It fails unless each cell met the tracks at all 56 phases and the tracks of every run are those of the file.
+
+From the same run of `make pins-platform` (WORKERS=6), which took 23 minutes on this machine and 122 minutes of processor time. Both orientations gave the same figures for every pin. The kit cells were counted beside each of our four cells, so at 224 placements each.
+
+| Cell | Pin | Worst | Best | Placements with two or more | Block's tracks |
+|---|---|---|---|---|---|
+| `ling_pg_1` | A | 0 | 3 | 16 of 56 | 3 |
+| `ling_pg_1` | B | 0 | 2 | 16 of 56 | 2 |
+| `ling_pg_1` | G_N, T_N | 0 | 2 | 12 of 56 | 2 |
+| `ling_pg_1` | P | 0 | 2 | 8 of 56 | 2 |
+| `ling_mand_1` | A | 0 | 2 | 10 of 56 | 2 |
+| `ling_mand_1` | B_N, C_N, D_N, E_N | 0 | 1 | 0 of 56 | 1 |
+| `ling_mand_1` | Y | 0 | 2 | 10 of 56 | 3 |
+| `ling_h_1` | A0, A2, A3, B0 | 0 | 1 | 0 of 56 | 1 |
+| `ling_h_1` | A1 | 0 | 1 | 0 of 56 | 0 |
+| `ling_h_1` | B1 | 0 | 2 | 7 of 56 | 2 |
+| `ling_h_1` | B2 | 0 | 2 | 8 of 56 | 2 |
+| `ling_h_1` | B3 | 0 | 2 | 10 of 56 | 2 |
+| `ling_h_1` | H_N | 0 | 2 | 13 of 56 | 3 |
+| `ling_sumsel_1` | C, E, G | 0 | 1 | 0 of 56 | 1 |
+| `ling_sumsel_1` | C_N | 0 | 2 | 6 of 56 | 2 |
+| `ling_sumsel_1` | S | 0 | 3 | 12 of 56 | 3 |
+| `ling_sumsel_1` | T_N | 0 | 4 | 21 of 56 | 3 |
+| `sg13g2_buf_1` | A | 0 | 1 | 0 of 224 | 1 |
+| `sg13g2_buf_1` | X | 0 | 6 | 152 of 224 | 3 |
+| `sg13g2_inv_1` | A | 0 | 1 | 0 of 224 | 1 |
+| `sg13g2_inv_1` | Y | 0 | 6 | 128 of 224 | 6 |
+
+Under the platform's file every pin, ours and the kit's, reaches no on-grid point at all in some placements, since a vertical pin bar lies on a 0.42 um Metal2 track in one x phase of seven at best. The pins that hold a pad on one 0.42 um Metal1 track never reach two points, the kit's inputs among them, and our pins that span two tracks or more reach two in 6 to 21 placements of 56. The kit's outputs, with their wider Metal1, do best. A user who routes our cells with the platform's file as installed gets what the worst column says, and our flow's tracks (`flow/make_tracks.tcl`) avoid that. OpenROAD-flow-scripts has since changed the platform's file to 0.48 um in x and 0.42 um in y, the tracks we use (architecture, Pin access).
+
+`make pins-platform` starts OpenROAD 56 times, once for each cell, orientation and x phase, and each session runs `pin_access` at the eight row phases, so CI leaves it out. Its own logic, the phases and the worst and best in either order, is held by `tests/test_pin_access.py`.
 
 ## The second count
 
-For `ling_mand_1` a test counts the same points again by geometry, from the cell's LEF: a Via1 on a Metal2 track with its Metal1 pad inside a pin rectangle, long side either way, and its Metal2 landing at the Metal2 spacing from every other pin. The y positions tried are those the router tries. `tests/test_pin_access.py` runs OpenROAD on that cell in both orientations and fails if OpenROAD misses a point that geometry finds, or finds twice as many. OpenROAD finds one point more per input than geometry does, a via whose pad overhangs the pin's end, which the router accepts where the overhang meets no other shape.
+For `ling_mand_1` a test counts the same points again by geometry, from the cell's LEF. It places a Via1 on a Metal2 track with its Metal1 pad inside a pin rectangle, long side either way, and its Metal2 landing at the Metal2 spacing from every other pin. The y positions tried are those the router tries, on the Metal1 tracks and half tracks, flush with either end of the bar, and at its centre on the manufacturing grid. The on-grid rule with the block's tracks then picks the on-grid points of both counts. `tests/test_pin_access.py` runs OpenROAD on that cell in both orientations and fails if OpenROAD misses an on-grid point that geometry finds, or finds twice as many.
 
 ## Not measured yet
 
-- The ORFS platform's own track file, with Metal2 at 0.42 um in x, which the architecture asks to compare beside our tracks. Row `measure:pin-access-tracks`.
-- The routed adder and its kit glue, measured again in release 7. Row `measure:pin-access-adder`.
+The routed adder and its kit glue are measured again in release 7, on the row `measure:pin-access-adder`.
