@@ -411,15 +411,18 @@ def library_masters(runs):
     return {master for records in runs for _, master, *_ in records.instances if master.startswith("ling_")}
 
 
+def ordered(keys, library, kit):
+    """The keys of library masters in order, then those of kit masters; others are left out."""
+    return [key for group in (sorted(library), sorted(kit)) for key in sorted(key for key in keys if key[0] in group)]
+
+
 def table(full, default, library, kit):
     lines = ["| Cell | Pin | Orientation | On-grid points | On-grid, default run | x on a Metal2 track | Metal2 tracks |",
              "|---|---|---|---|---|---|---|"]
-    for group in (sorted(library), sorted(kit)):
-        for key in sorted(key for key in full if key[0] in group):
-            master, orientation, pin = key
-            found = full[key]
-            lines.append(f"| {master} | {pin} | {orientation} | {found.points} | {default[key].points} "
-                         f"| {found.x_points} | {found.tracks} |")
+    for master, orientation, pin in ordered(full, library, kit):
+        found = full[(master, orientation, pin)]
+        lines.append(f"| {master} | {pin} | {orientation} | {found.points} "
+                     f"| {default[(master, orientation, pin)].points} | {found.x_points} | {found.tracks} |")
     return "\n".join(lines) + "\n"
 
 
@@ -574,13 +577,12 @@ def measure_platform(odb, track_file, folder, cells, jobs=2, orientations=("R0",
 def platform_table(spreads, library, kit, ours):
     lines = ["| Cell | Pin | Orientation | Worst | Best | Phases with two or more | Block's tracks |",
              "|---|---|---|---|---|---|---|"]
-    for group in (sorted(library), sorted(kit)):
-        for key in sorted(key for key in spreads if key[0] in group):
-            master, orientation, pin = key
-            found = spreads[key]
-            here = ours[key].points if key in ours else "not counted"
-            lines.append(f"| {master} | {pin} | {orientation} | {found.worst} | {found.best} "
-                         f"| {found.passing} of {found.runs} | {here} |")
+    for key in ordered(spreads, library, kit):
+        master, orientation, pin = key
+        found = spreads[key]
+        here = ours[key].points if key in ours else "not counted"
+        lines.append(f"| {master} | {pin} | {orientation} | {found.worst} | {found.best} "
+                     f"| {found.passing} of {found.runs} | {here} |")
     return "\n".join(lines) + "\n"
 
 

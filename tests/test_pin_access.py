@@ -426,3 +426,14 @@ def test_main_fails_on_a_netlist_of_other_ports(tmp_path, capsys, monkeypatch):
     netlist.write_text(NETLIST.replace("Y A VDD", "Y A B VDD"))
     assert pin_access.main([str(tmp_path / "block.odb"), "--report", str(tmp_path), "--netlist", str(netlist)]) == 1
     assert "differ" in capsys.readouterr().err
+
+
+def test_the_platform_table_sets_each_spread_beside_the_block_count():
+    spreads = {("ling_test_1", "R0", "A"): pin_access.Spread(0, 2, 3, 56),
+               ("sg13g2_inv_1", "R0", "A"): pin_access.Spread(0, 1, 0, 56),
+               ("sg13g2_fill_1", "R0", "Z"): pin_access.Spread(9, 9, 56, 56)}
+    text = pin_access.platform_table(spreads, {"ling_test_1"}, {"sg13g2_inv_1"},
+                                     {("ling_test_1", "R0", "A"): Count(1, 5, 1)})
+    rows = [line for line in text.splitlines() if line.startswith("| ling") or line.startswith("| sg13g2")]
+    assert rows == ["| ling_test_1 | A | R0 | 0 | 2 | 3 of 56 | 1 |",
+                    "| sg13g2_inv_1 | A | R0 | 0 | 1 | 0 of 56 | not counted |"]
