@@ -26,7 +26,7 @@ On a fresh machine, from the repository's root:
 
 `make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default.
 
-On two cores `make` takes about 7 minutes before `signoff run`, which takes about 6 more. The Python packages take about 570 MB in `.venv`, and `build/` holds about 70 MB after a whole run.
+On two cores a whole `make` takes about 8 minutes, of which `signoff run` takes 5 to 6. The Python packages take about 570 MB in `.venv`, and `build/` holds about 70 MB after a whole run. These figures come from `.ci/run` on a clean clone of commit a1ce782, run under `taskset -c 0,1`, which took 505 s in all.
 
 Every view is written into `build/` first, and signoff checks those fresh files. Its `rebuilt` check compares them with the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`. When a change to the views is meant, `make update-views` copies the fresh views over the committed ones, to be committed with the change.
 
@@ -46,7 +46,7 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 
 ## The verdict
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `signoff/pending` holds rows, the expected last line is `SIGNOFF OPEN`: everything that failed stands on the pending list with its reason, and the run exits 0. Each failing item is still printed, with the row's reason after it in brackets (`[open: ...]`). A `fail` line under an `OPEN` check is such an open item. A line that starts with `error` is an item that could not run at all, and it too is open only where a pending row covers it. Today these are the `arcs` runs of each cell at each corner, which find no timing arc to simulate because our Liberty has no timing tables before the characterisation release. The row `ling:arcs` covers them. Rows whose keys start with `ling:` are signoff items. The other keys are our own, for parts of the specification that are not built yet. `SIGNOFF FAIL` means that something failed that no row covers. CI prints the pending list after the verdict.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `signoff/pending` holds rows, the expected last line is `SIGNOFF OPEN`. It means that everything that failed stands on the pending list with its reason, and the run exits 0. Each failing item is still printed, with the row's reason after it in brackets (`[open: ...]`). A `fail` line under an `OPEN` check is such an open item. A line that starts with `error` is an item that could not run at all, and it too is open only where a pending row covers it. Today these are the `arcs` runs of each cell at each corner, which find no timing arc to simulate because our Liberty has no timing tables before the characterisation release. The row `ling:arcs` covers them. Rows whose keys start with `ling:` are signoff items. The other keys are our own, for parts of the specification that are not built yet. `SIGNOFF FAIL` means that something failed that no row covers. CI prints the pending list after the verdict.
 
 ## What it needs
 

@@ -50,7 +50,7 @@ The cell pictures are drawn by `make doc-pictures` (`python -m ling.pictures doc
 
 ## Figures
 
-Areas are the cells' boundaries. Pin capacitances are from `make views` on the netlists that `signoff extract` writes, at `typ_1p20V_25C`, by charge over swing with one sensitising side state, the first that the transistors show. In the CI run on a clean clone of this release, signoff's `arcs` check simulated every pin of the four cells again and found each within its factor of 1.35. For `ling_h_1` our figures lie at the top of the range of signoff's side states (for `A3`, 2.96 to 4.80 fF against our 4.80 fF).
+Areas are the cells' boundaries. Pin capacitances are from `make views` on the netlists that `signoff extract` writes, at `typ_1p20V_25C`, by charge over swing with one sensitising side state, the first that the transistors show. In the CI run on a clean clone of commit a1ce782, signoff's `arcs` check simulated every pin of the four cells again, at both corners, and passed each. For `ling_h_1` our figures lie at the top of the range of signoff's side states (for `A3`, 2.96 to 4.80 fF against our 4.80 fF).
 
 | Cell | Sites | Area (um2) | Pin capacitance (fF) |
 |---|---|---|---|

@@ -21,7 +21,7 @@ signoff runs the count as the bench `pins` of `signoff/ling.toml`. The locked sp
 
 ## Results
 
-From `make pins-platform`, which makes the count of `make pins` first, on the tree of commit c8b2d7e with the block of `make block WORKERS=4`, on this machine (OpenROAD 26Q2). Both orientations gave the same figures for every pin.
+From `make pins-platform`, which makes the count of `make pins` first, on the tree of commit c8b2d7e with the block of `make block WORKERS=4`, on this machine (OpenROAD 26Q2). Both orientations gave the same figures for every pin. The bench `pins` in `.ci/run` on a clean clone of commit a1ce782, with the block routed there, wrote the same table.
 
 | Cell | Pin | On-grid points | On-grid, default run | x on a Metal2 track | Metal2 tracks |
 |---|---|---|---|---|---|
