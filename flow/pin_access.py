@@ -575,7 +575,7 @@ def measure_platform(odb, track_file, folder, cells, jobs=2, orientations=("R0",
 
 
 def platform_table(spreads, library, kit, ours):
-    lines = ["| Cell | Pin | Orientation | Worst | Best | Phases with two or more | Block's tracks |",
+    lines = ["| Cell | Pin | Orientation | Worst | Best | Placements with two or more | Block's tracks |",
              "|---|---|---|---|---|---|---|"]
     for key in ordered(spreads, library, kit):
         master, orientation, pin = key

@@ -180,6 +180,7 @@ class CellLayout:
         self.p_band = (snap(bottom, r.grid), snap(top, r.grid))
 
         inset = r.activ_contact_enclosure + r.contact_size / 2
+        pad_reach = r.via1_size / 2 + r.via1_endcap
         half = r.contact_size / 2
         gate_high = self.p_band[0] - r.poly_contact_activ_space - half
         p1 = self.p_band[0] + inset
@@ -198,6 +199,9 @@ class CellLayout:
             # pins clear a contact on n_low and a wire on p1
             "pin_low": self.n_band[0] + inset + half + r.metal1_endcap + r.metal1_space,
             "pin_high": p1 - r.metal1_width / 2 - r.metal1_space,
+            # pin ends that hold a whole Via1 pad on the Metal1 track at 1.26 um (from below) or at 2.10 um (from above)
+            "pad_low": 3 * template.METAL1_PITCH - pad_reach,
+            "pad_high": 5 * template.METAL1_PITCH + pad_reach,
             # keep the gate contact's Metal1 clear of a wire on p1
             "m_high": min(gate_high, p1 - 2 * half - 2 * r.metal1_endcap - r.metal1_space),
             "bar_n": self.n_band[1] + r.poly_activ_space + r.poly_width / 2,

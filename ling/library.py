@@ -5,12 +5,6 @@ from .layout import Rows, contact, gate_contact, pin, poly, track, wire
 from .network import DescriptionError, Stage, fet, parallel, series
 
 
-# Pin ends that hold a whole Via1 pad, 0.29 um long along the pin, on the
-# Metal1 track at 1.26 um (from below) or at 2.10 um (from above)
-PAD_BOTTOM = 1.115
-PAD_TOP = 2.245
-
-
 def right(column):
     return (column, "right")
 
@@ -47,7 +41,7 @@ def ling_mand_1():
 
         # inverter on A
         wire("A", gate_contact(1, "m_low")),
-        pin("A", 1, PAD_BOTTOM, "m_high"),
+        pin("A", 1, "pad_low", "m_high"),
         wire("AN", contact(2, "n_high"), contact(2, "p1")),
         wire("AN", (2, "m_high"), gate_contact(3, "m_high")),
         poly("AN", (3, "bar_p"), (7, "bar_p")),
@@ -121,8 +115,8 @@ def ling_pg_1():
         poly("TN", (15, "bar_p"), (17, "bar_p")),
         wire("A", gate_contact(1, "mid")),
         wire("B", gate_contact(5, "mid"), (track(4), "mid")),
-        pin("A", 1, "pin_low", PAD_TOP),
-        pin("B", 4, "pin_low", PAD_TOP),
+        pin("A", 1, "pin_low", "pad_high"),
+        pin("B", 4, "pin_low", "pad_high"),
 
         # supplies
         wire("VSS", contact(6, "n_low"), (6, "vss")),
@@ -140,7 +134,7 @@ def ling_pg_1():
         # generate
         wire("G_N_n1", contact(0, "n_low"), contact(4, "n_low")),
         wire("G_N", contact(2, "n_high"), contact(2, "p1")),
-        pin("G_N", 2, "n_high", PAD_TOP),
+        pin("G_N", 2, "n_high", "pad_high"),
 
         # transmit
         wire("T_N", contact(8, "n_low"), contact(8, "n_high"), (8, "mid"), (right(6), "mid"), contact(right(6), "p1")),
@@ -251,11 +245,11 @@ def ling_h_1():
         wire("A0", (43, "m_high"), (track(28), "m_high")),
 
         # pins on the Metal2 tracks
-        pin("B3", 1, PAD_BOTTOM, "m_high"),
+        pin("B3", 1, "pad_low", "m_high"),
         pin("A3", 4, "m_pin", "m_high"),
-        pin("B2", 14, "m_pin", PAD_TOP),
+        pin("B2", 14, "m_pin", "pad_high"),
         pin("A2", 12, "mid", "p1"),
-        pin("B1", 15, "m_pin", PAD_TOP),
+        pin("B1", 15, "m_pin", "pad_high"),
         # A1 has no room above or below, so it takes three tracks
         pin("A1", 18, "m_pin", 1.62),
         pin("A1", 19, "m_pin", 1.62),
@@ -368,7 +362,7 @@ def ling_sumsel_1():
         pin("G", 12, 1.47, 2.06),
         pin("T_N", 1, 1.13, 2.88),
         pin("C", 9, 1.47, 2.06),
-        pin("C_N", 37, "m_pin", PAD_TOP),
+        pin("C_N", 37, "m_pin", "pad_high"),
     ]
     return Cell(
         name="ling_sumsel_1",
