@@ -20,13 +20,13 @@ Review of the plan
      - The sum cells are non-unate in every input. With a single-rail carry, ``S = E ^ (G | T&C)`` waits for an internal inverter in half of all operand states, and arcs given to ``E`` alone leave "C rise to S fall" missing.
      - high
      - Every arc's sense and ``when`` come from the function. ``ling_sumsel`` and ``ling_sum0`` take the carry in both polarities and are declared with ``legal = "C ^ C_N"``.
-     - signoff ``logic`` runs ``ling_sumsel_1`` with its ``legal`` line today; ``liberty`` and ``arcs`` on the sum cells once they have timing; the stage-depth test of the adder. Rows ``ling:arcs``, ``ling:liberty:*/complete`` and ``cell:ling_sum0_1``.
+     - signoff ``logic``, ``liberty`` and ``arcs`` on ``ling_sumsel_1`` with its ``legal`` line, and ``tests/test_arcs.py``. For ``ling_sum0`` and the adder, the stage-depth test and rows ``cell:ling_sum0_1`` and ``block:ling_add32``.
      - 2, 4
    * - 2
      - Characterisation of 19 cells at 25 points and 2 corners, with a search over up to 240 side states, comes to about 36 minutes on 2 cores and CI to about 77.
      - high
-     - Side states are chosen from the networks (three candidates at most), transients stop early and are shared, and the grid drops to 4 by 4 if needed. The limit is 20 minutes on 2 cores.
-     - The 2-core timing run of the characterisation release, recorded in ``doc/``, and CI's step times. Row ``measure:characterisation-time``.
+     - Side states are chosen from the networks (three candidates at most), and one ngspice process runs all 25 points of one side state, with every output of the cell in one transient. The limit is 20 minutes on 2 cores.
+     - The 2-core time of the four central cells and its projection to the plan's 23 cells, in ``doc/characterisation.md``. The projection misses the limit, so row ``measure:characterisation-time`` stays.
      - 3
    * - 3
      - ``ling_mandf`` with ``A = CI`` and the early ``T_N`` on its slow inputs puts ``D[2]`` at stage 4 and the sums at 7 or 8.

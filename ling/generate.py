@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .characterise import CORNERS, MeasurementError, capacitances
+from .characterise import CORNERS, MeasurementError, characterise
 from .layout import CellLayout
 from .lef import lef_file
 from .liberty import area, liberty
@@ -14,7 +14,7 @@ from .library import CELLS, cell as load_cell
 from .network import DescriptionError
 from .rules import RuleError
 from .schematic import schematic
-from .verilog import verilog
+from .verilog import SPECIFY_CORNER, verilog
 
 
 def write_all(files):
@@ -65,12 +65,13 @@ def views_step(gds_folder, extracted, work, workers, folder):
         if not gds.is_file():
             raise DescriptionError(f"{gds} is missing; run make cells first")
         files[Path(folder, "lef", f"{cell.name}.lef")] = lef_file([(cell, gds)])
-        files[Path(folder, "verilog", f"{cell.name}.v")] = verilog(cell)
         widths[cell.name] = draw(cell).width
-    measured = capacitances(cells, list(CORNERS), extracted, work, workers)
+    measured = characterise(cells, list(CORNERS), extracted, work, workers)
     for corner in CORNERS:
         entries = [(cell, area(widths[cell.name]), measured[(cell.name, corner)]) for cell in cells]
         files[Path(folder, "lib", f"ling_{corner}.lib")] = liberty(corner, entries)
+    for cell in cells:
+        files[Path(folder, "verilog", f"{cell.name}.v")] = verilog(cell, measured[(cell.name, SPECIFY_CORNER)])
     write_all(files)
     for path in sorted(files):
         print(f"wrote {path}")

@@ -143,6 +143,9 @@ _LINES = [
     ("input", re.compile(r"input\s+(\w+)\s*;$")),
     ("assign", re.compile(r"assign\s+(\w+)\s*=(.*);$")),
     ("endmodule", re.compile(r"endmodule$")),
+    ("specify", re.compile(r"specify$")),
+    ("path", re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*[0-9.]+\s*,\s*[0-9.]+\s*\)\s*;$")),
+    ("endspecify", re.compile(r"endspecify$")),
 ]
 
 
@@ -180,6 +183,8 @@ def verilog_outputs(text):
             assigns[target] = tree
         elif kind == "endmodule":
             ended = True
+        elif kind == "path" and (match.group(1) not in inputs or match.group(2) not in outputs):
+            raise ProofError(f"line {number}: delay path {match.group(1)} => {match.group(2)} is not input to output")
 
     if name is None or not ended:
         raise ProofError("no complete module")

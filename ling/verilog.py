@@ -1,9 +1,28 @@
-"""Verilog model of a cell, written from its function."""
+"""Verilog model of a cell, written from its function, with delays from Liberty."""
 
 from . import logic
+from .characterise import LOADS, SLEWS
+
+# The table entry that each specify delay takes: typical corner, the second
+# slew and the third load of the tables.
+SPECIFY_CORNER = "typ_1p20V_25C"
+SPECIFY_POINT = (1, 2)
 
 
-def verilog(cell):
+def path_delays(figures, point=SPECIFY_POINT):
+    """(input, output) -> (rise, fall) in ns: the slowest table entry at the
+    point over the path's arcs, since a model without conditions takes every
+    arc's worst."""
+    delays = {}
+    for entry in figures.arcs:
+        key = (entry.arc.pin, entry.arc.output)
+        rise, fall = (entry.delay[edge][point[0]][point[1]] * 1e9 for edge in ("rise", "fall"))
+        old = delays.get(key, (0.0, 0.0))
+        delays[key] = (max(old[0], rise), max(old[1], fall))
+    return delays
+
+
+def verilog(cell, figures=None):
     ports = list(cell.outputs) + list(cell.inputs)
     lines = [
         f"// {cell.name}: {cell.about}",
@@ -23,9 +42,11 @@ def verilog(cell):
             # miswired complement shows up in simulation.
             expression = f"{logic.to_verilog(cell.legal_tree)} ? {expression} : 1'bx"
         lines.append(f"  assign {name} = {expression};")
+    if figures is not None:
+        slew, load = SLEWS[SPECIFY_POINT[0]], LOADS[SPECIFY_POINT[1]]
+        lines += ["", f"  // Liberty at {SPECIFY_CORNER}, input slew {slew:g} ns, load {load:g} pF", "  specify"]
+        for (pin, output), (rise, fall) in path_delays(figures).items():
+            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
-
-
-def verilog_file(cells):
-    return "".join(verilog(cell) + "\n" for cell in cells)

@@ -279,3 +279,9 @@ def test_missing_verilog_folder_or_file_fails(root, tmp_path):
     (tmp_path / "ling_pg_1.v").write_text(pg_text(root))
     with pytest.raises(ProofError, match="ling_mand_1"):
         model_files(tmp_path, ["ling_pg_1", "ling_mand_1"])
+
+
+def test_a_delay_path_from_an_undeclared_pin_fails(root):
+    text = pg_text(root).replace("endmodule", "  specify\n    (C => P) = (0.1, 0.1);\n  endspecify\nendmodule")
+    with pytest.raises(ProofError, match="delay path C => P"):
+        verilog_outputs(text)

@@ -2,7 +2,7 @@
 
 Static CMOS standard cells for IHP SG13G2 that carry the Ling adder of "Approaching a Nanosecond: A 32 bit Adder" (Bewick, Song, De Micheli, Flynn, Stanford) from ECL to 1.2 V logic on the kit's `sg13_lv` devices. The cells fit the rows of `sg13g2_stdcell` (3.78 um high, 0.48 um site) and abut the kit's cells in any order and flip. A 32-bit adder block built from them and routed by OpenROAD is the library's reason to exist.
 
-Each cell is described once in Python (`ling/library.py`): its pins and function, its pull-down and pull-up networks, its diffusion rows and its Metal1 routing. From that description the generator draws the layout with `klayout.db`, writes the schematic, and reads the LEF back from the drawn layout. Every rule value comes from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Liberty capacitances come from ngspice runs on the netlists that `signoff extract` writes.
+Each cell is described once in Python (`ling/library.py`): its pins and function, its pull-down and pull-up networks, its diffusion rows and its Metal1 routing. From that description the generator draws the layout with `klayout.db`, writes the schematic, and reads the LEF back from the drawn layout. Every rule value comes from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. The Liberty and Verilog timing come from ngspice runs on the netlists that `signoff extract` writes, at both corners of the specification, with every arc, sense and side state derived from the cell's function (see `doc/characterisation.md`).
 
 ## Cells
 
@@ -46,7 +46,7 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 
 ## The verdict
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `signoff/pending` holds rows, the expected last line is `SIGNOFF OPEN`. It means that everything that failed stands on the pending list with its reason, and the run exits 0. Each failing item is still printed, with the row's reason after it in brackets (`[open: ...]`). A `fail` line under an `OPEN` check is such an open item. A line that starts with `error` is an item that could not run at all, and it too is open only where a pending row covers it. Today these are the `arcs` runs of each cell at each corner, which find no timing arc to simulate because our Liberty has no timing tables before the characterisation release. The row `ling:arcs` covers them. Rows whose keys start with `ling:` are signoff items. The other keys are our own, for parts of the specification that are not built yet. `SIGNOFF FAIL` means that something failed that no row covers. CI prints the pending list after the verdict.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `signoff/pending` holds rows, the expected last line is `SIGNOFF OPEN`. It means that everything that failed stands on the pending list with its reason, and the run exits 0. Each failing item is still printed, with the row's reason after it in brackets (`[open: ...]`). A `fail` line under an `OPEN` check is such an open item. A line that starts with `error` is an item that could not run at all, and it too is open only where a pending row covers it. Rows whose keys start with `ling:` are signoff items. The other keys are our own, for parts of the specification that are not built yet. `SIGNOFF FAIL` means that something failed that no row covers. CI prints the pending list after the verdict.
 
 ## What it needs
 

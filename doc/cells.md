@@ -50,13 +50,13 @@ The cell pictures are drawn by `make doc-pictures` (`python -m ling.pictures doc
 
 ## Figures
 
-Areas are the cells' boundaries. Pin capacitances are from `make views` on the netlists that `signoff extract` writes, at `typ_1p20V_25C`, by charge over swing with one sensitising side state, the first that the transistors show. In the CI run on a clean clone of commit a1ce782, signoff's `arcs` check simulated every pin of the four cells again, at both corners, and passed each. For `ling_h_1` our figures lie at the top of the range of signoff's side states (for `A3`, 2.96 to 4.80 fF against our 4.80 fF).
+Areas are the cells' boundaries. Pin capacitances are those of the committed Liberty at `typ_1p20V_25C`, the largest charge over swing among the side states that the pin's arcs use (see `doc/characterisation.md`). signoff's `arcs` check simulates each of them again, at both corners.
 
 | Cell | Sites | Area (um2) | Pin capacitance (fF) |
 |---|---|---|---|
-| `ling_pg_1` | 21 | 38.10 | A 10.4, B 13.0 |
-| `ling_mand_1` | 20 | 36.29 | A 3.3, B_N 5.7, C_N 5.7, D_N 5.7, E_N 6.1 |
-| `ling_h_1` | 31 | 56.25 | A0 5.5, B0 5.5, A1 10.5, B1 12.0, A2 10.3, B2 11.5, A3 4.8, B3 4.5 |
-| `ling_sumsel_1` | 38 | 68.95 | E 5.9, G 7.4, T_N 8.7, C 6.3, C_N 5.3 |
+| `ling_pg_1` | 21 | 38.10 | A 12.7, B 13.0 |
+| `ling_mand_1` | 20 | 36.29 | A 3.3, B_N 5.8, C_N 5.8, D_N 5.8, E_N 6.1 |
+| `ling_h_1` | 31 | 56.25 | A0 5.6, B0 5.5, A1 10.6, B1 12.2, A2 10.3, B2 12.0, A3 4.8, B3 4.5 |
+| `ling_sumsel_1` | 38 | 68.95 | E 8.1, G 8.4, T_N 8.7, C 6.3, C_N 5.3 |
 
-For `ling_pg_1`, signoff's own runs gave 12.5 to 12.8 fF on `A`, 18% above our figure, where ours uses the state `B = 0` only. The characterisation release measures the side states as signoff does.
+On `A` of `ling_pg_1` the side state decides. The Liberty's `rise_capacitance_range` runs from 10.2 fF with `B` low to 12.8 fF with `B` high. Release 1 measured the state with `B` low only, and signoff's runs, which met the other, were 18% above it.
