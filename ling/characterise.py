@@ -395,7 +395,6 @@ class CellFigures:
     arcs: list
     capacitance: dict               # pin -> ((least, largest) rise, (least, largest) fall) in F
     leakage: list                   # (when, W)
-    screens: dict = field(default_factory=dict)     # (arc name, edge) -> {state: s}
 
     @property
     def cell_leakage(self):
@@ -447,9 +446,8 @@ class Characteriser:
         screened = dict(self._map(self._screen, self._screens(plans)))
 
         # the slowest candidate of each unate arc and edge, and a full table run for each state chosen
-        chosen, screens, runs = {}, {}, {}
+        chosen, runs = {}, {}
         for key, (cell, corner, found) in plans.items():
-            screens[key] = {}
             for arc in found:
                 for edge in ("rise", "fall"):
                     window = _window(arc, edge)
@@ -460,7 +458,6 @@ class Characteriser:
                         delays = {candidate: tried[candidate].delays[arc.output, window]
                                   for candidate in arc_rules.candidates(cell, arc, level)}
                         state = slowest(delays)
-                        screens[key][arc.name, edge] = delays
                     chosen[key + (arc.name, edge)] = state
                     states = runs.setdefault((key, arc.pin), [])
                     if state not in states:
@@ -476,7 +473,7 @@ class Characteriser:
         for key, (cell, corner, found) in plans.items():
             entries = [self._arc_tables(cell, corner, arc, chosen, tables) for arc in found]
             figures[key] = CellFigures(cell, corner, entries, self._capacitance(cell, corner, tables),
-                                       leaks[key], screens[key])
+                                       leaks[key])
         return figures
 
     def _screens(self, plans):

@@ -2,6 +2,7 @@ import pytest
 
 from ling import arcs
 from ling.cell import Cell
+from ling.characterise import LOADS, SCREEN_POINT
 from ling.library import CELLS, cell
 from ling.network import DescriptionError, Stage, parallel, series
 
@@ -95,3 +96,7 @@ def test_a_stage_with_no_network_on_fails():
     (arc,) = [arc for arc in arcs.arcs(description) if arc.pin == "A"]
     with pytest.raises(DescriptionError):
         arcs.path_weight(description, arc, (("B", 0), ("C", 1)), 1)
+
+
+def test_the_ranking_load_is_the_screen_point_s():
+    assert arcs.RANK_LOAD_FF == pytest.approx(LOADS[SCREEN_POINT[1]] * 1000)

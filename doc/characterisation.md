@@ -59,7 +59,7 @@ Each Verilog model has a `specify` block with one path from each input to each o
 
 ## Results
 
-The four central cells, from the Liberty committed with this change. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
+The four central cells, from the Liberty of commit d0ffb85. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
 
 | Cell | Output | Delay typ (ps) | Delay slow (ps) | Energy typ (fJ) | Leakage typ (pW) | Leakage slow (pW) | Inputs typ (fF) |
 |---|---|---|---|---|---|---|---|
@@ -70,11 +70,11 @@ The four central cells, from the Liberty committed with this change. Delay is th
 | `ling_h_1` | `H_N` | 360.8 | 554.5 | 56.9 | 325 | 1787 | 4.5 to 12.2 |
 | `ling_sumsel_1` | `S` | 271.7 | 418.1 | 43.5 | 300 | 2014 | 5.3 to 8.7 |
 
-signoff's `arcs` check simulates these tables again at one grid point of each arc and edge, and at the sharpest bend. It passed all 401 of its items at both corners in a run on the same views (`signoff run signoff/ling.toml --only liberty,arcs,logic,rebuilt`). Its leakage items also show the power that the inputs' sources deliver through the gates, which our figures leave out. At the typical corner that is up to twelve times ours on `ling_h_1` (496 pW from all sources in the state with every input high, against our 42 pW from `VDD`).
+signoff's `arcs` check simulates these tables again at one grid point of each arc and edge, and at the sharpest bend. It passed all 401 of its items at both corners in the CI run of commit d0ffb85. Its leakage items also show the power that the inputs' sources deliver through the gates, which our figures leave out. At the typical corner that is up to twelve times ours on `ling_h_1` (496 pW from all sources in the state with every input high, against our 42 pW from `VDD`).
 
 ## Time
 
-The whole characterisation of the four cells at both corners took 14 min 9 s with `WORKERS=2` under `taskset -c 0,1` on this machine (`python -m ling.generate views --workers 2`, 27 min 37 s of processor time). It ran 16 screen decks, 82 table decks and 8 leakage decks, and 12 table decks ran again with longer windows at the slow corner.
+The whole characterisation of the four cells at both corners took 14 min 9 s with `WORKERS=2` under `taskset -c 0,1` on this machine, in a run of `python -m ling.generate views --workers 2` on the tree of commit d0ffb85 (27 min 37 s of processor time). It ran 16 screen decks, 82 table decks and 8 leakage decks, and 12 table decks ran again with longer windows at the slow corner. In the CI run of the same commit on a clean clone, under `taskset -c 0,1`, the `views` step took 832 s.
 
 The projection counts table decks, which take nearly all of the time. The four cells need 41 at each corner. By their functions, the seven other X1 cells of the plan need at most 57 (`ling_tg` 16, the two `ling_lac5` cells 10 each, the two `ling_lac3` cells 6 each, `ling_mandf` 5, `ling_sum0` 4) and `ling_drv_4` one. The eleven X2 cells need the same decks as their X1 cells, 98, each about 1.5 times as long with twice the devices. That is about 246 of today's decks, six times the four cells, so about 85 minutes on 2 cores for the 23 cells. This misses the plan's limit of 20 minutes by a factor of four, and the row `measure:characterisation-time` stays in `signoff/pending`.
 
