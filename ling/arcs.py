@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import logic
 from .cell import SUPPLIES
-from .network import DescriptionError, flatten, gates
+from .network import DescriptionError, gates
 
 # Most side states simulated for one unate arc
 CANDIDATES = 3
@@ -112,22 +112,7 @@ def arcs(cell):
     return result
 
 
-def output_level(arc, input_level):
-    """The output's level after the related pin moves to input_level."""
-    rising = arc.sense == "positive_unate"
-    return input_level if rising else 1 - input_level
-
-
 # Ranking of side states by the networks
-
-def _stage_devices(cell, stage):
-    devices = []
-    for network, kind, rail, width, suffix in ((stage.pulldown, "nmos", "VSS", cell.nmos_width, "n"),
-                                               (stage.pullup, "pmos", "VDD", cell.pmos_width, "p")):
-        devices += flatten(network, stage.output, rail, kind, width, f"{stage.output}_{suffix}",
-                           {"device": 0, "node": 0})
-    return devices
-
 
 def _on(device, values):
     return bool(values[device.gate]) == (device.kind == "nmos")
@@ -169,7 +154,7 @@ def _solve(matrix, vector):
 
 def _elmore(cell, stage, before, after, load):
     """Elmore delay of one switching stage, in resistance units times fF."""
-    devices = _stage_devices(cell, stage)
+    devices = stage.devices
     target = after[stage.output]
     rail = "VDD" if target else "VSS"
     joined_after, joined_before = _groups(devices, after), _groups(devices, before)
@@ -183,17 +168,14 @@ def _elmore(cell, stage, before, after, load):
             if node in capacitance:
                 capacitance[node] += DIFFUSION_FF_PER_UM * device.width * device.fingers
     capacitance[stage.output] += load if stage.output in cell.outputs else 0.0
-    for other in cell.stages:
-        for device in _stage_devices(cell, other):
-            if device.gate == stage.output:
-                capacitance[stage.output] += GATE_FF_PER_UM * device.width * device.fingers
+    for device in cell.devices:
+        if device.gate == stage.output:
+            capacitance[stage.output] += GATE_FF_PER_UM * device.width * device.fingers
 
     # A node already at the target level takes no charge.
-    held = {node: level for node, level in (("VDD", 1), ("VSS", 0))}
     for node in nodes:
-        for supply, level in held.items():
-            if joined_before(node) == joined_before(supply) and level == target:
-                capacitance[node] = 0.0
+        if joined_before(node) == joined_before(rail):
+            capacitance[node] = 0.0
 
     # transfer resistance from the output to each node, the rail held
     index = {node: number for number, node in enumerate(nodes)}

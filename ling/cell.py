@@ -66,6 +66,7 @@ class Cell:
         for stage in self.stages:
             if not isinstance(stage, Stage):
                 raise DescriptionError(f"{self.name}: not a stage: {stage!r}")
+            stage.devices = []
             for network, kind, rail, width, suffix in (
                     (stage.pulldown, "nmos", "VSS", self.nmos_width, "n"),
                     (stage.pullup, "pmos", "VDD", self.pmos_width, "p")):
@@ -73,7 +74,8 @@ class Cell:
                 if unknown:
                     raise DescriptionError(f"{self.name}: stage {stage.output} has unknown gates {sorted(unknown)}")
                 counter["node"] = 0
-                devices += flatten(network, stage.output, rail, kind, width, f"{stage.output}_{suffix}", counter)
+                stage.devices += flatten(network, stage.output, rail, kind, width, f"{stage.output}_{suffix}", counter)
+            devices += stage.devices
         for device in devices:
             limit = MAX_NMOS_FINGER if device.kind == "nmos" else MAX_PMOS_FINGER
             if not 0 < device.width <= limit + 1e-9:

@@ -77,7 +77,6 @@ SETTLE_TRIES = 4
 SETTLED = 0.02                                   # share of the swing
 
 _MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-EDGES = {1: "r", 0: "f"}
 
 
 def kit_root(kit=KIT):
@@ -116,6 +115,14 @@ def subcircuit_ports(netlist, name):
     if not match:
         raise MeasurementError(f"{netlist} has no subcircuit {name}")
     return match.group(1).split()
+
+
+def cell_ports(netlist, cell):
+    """The subcircuit's ports, which must be the cell's pins."""
+    ports = subcircuit_ports(netlist, cell.name)
+    if sorted(ports) != sorted(cell.pins):
+        raise MeasurementError(f"{netlist}: ports {ports} differ from the cell's {cell.pins}")
+    return ports
 
 
 def run_ngspice(deck, folder, kit=KIT):
@@ -165,14 +172,16 @@ class Job:
     load: float                     # pF
     settle: float = 0.0
 
+    @property
+    def ramp(self):
+        return self.slew / (SLEW_HIGH - SLEW_LOW)
+
     def times(self):
         """(ramp, edge start, end of the window) in ns."""
-        ramp = self.slew / (SLEW_HIGH - SLEW_LOW)
-        return ramp, LEAD_NS, LEAD_NS + ramp + self.settle
+        return self.ramp, LEAD_NS, LEAD_NS + self.ramp + self.settle
 
     def step(self):
-        ramp = self.slew / (SLEW_HIGH - SLEW_LOW)
-        return min(STEP_NS[1], max(STEP_NS[0], min(ramp / 10, STEP_NS[0] + STEP_NS_PER_PF * self.load)))
+        return min(STEP_NS[1], max(STEP_NS[0], min(self.ramp / 10, STEP_NS[0] + STEP_NS_PER_PF * self.load)))
 
 
 @dataclass
@@ -194,9 +203,7 @@ class Bench:
 
     def __init__(self, cell, corner, netlist, pin, kit=KIT):
         self.cell, self.corner, self.netlist, self.pin, self.kit = cell, corner, Path(netlist), pin, kit
-        self.ports = subcircuit_ports(netlist, cell.name)
-        if sorted(self.ports) != sorted(cell.pins):
-            raise MeasurementError(f"{netlist}: ports {self.ports} differ from the cell's {cell.pins}")
+        self.ports = cell_ports(netlist, cell)
         followers = arc_rules.pairs(cell)
         self.moved = [pin] + [name for name, leader in followers.items() if leader == pin]
         self.side = [name for name in cell.inputs if name not in self.moved]
@@ -342,9 +349,7 @@ class Bench:
 
 
 def leakage_deck(cell, corner, netlist, states, kit=KIT):
-    ports = subcircuit_ports(netlist, cell.name)
-    if sorted(ports) != sorted(cell.pins):
-        raise MeasurementError(f"{netlist}: ports {ports} differ from the cell's {cell.pins}")
+    ports = cell_ports(netlist, cell)
     vdd = corner.vdd
     lines = [f"* {cell.name} leakage at {corner.name}"]
     lines += model_lines(corner, kit)
@@ -382,7 +387,6 @@ def leakage(cell, corner, netlist, folder, kit=KIT):
 @dataclass
 class ArcTables:
     arc: arc_rules.Arc
-    states: dict                    # output edge "rise"/"fall" -> side state used
     delay: dict                     # edge -> 5 x 5 in s
     transition: dict
     energy: dict                    # edge -> 5 x 5 in J, internal
@@ -508,12 +512,11 @@ class Characteriser:
         return kind, (cell.name, corner.name, pin, state), dict(zip(_grid(), results))
 
     def _arc_tables(self, cell, corner, arc, chosen, tables):
-        entry = ArcTables(arc, {}, {}, {}, {})
+        entry = ArcTables(arc, {}, {}, {})
         for edge in ("rise", "fall"):
             state = chosen[cell.name, corner.name, arc.name, edge]
             window = _window(arc, edge)
             results = tables[cell.name, corner.name, arc.pin, state]
-            entry.states[edge] = state
             entry.delay[edge] = [[results[row, column].delays[arc.output, window] for column in range(len(LOADS))]
                                  for row in range(len(SLEWS))]
             entry.transition[edge] = [[results[row, column].slews[arc.output, window] for column in range(len(LOADS))]

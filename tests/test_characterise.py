@@ -11,6 +11,7 @@ from ling.cell import Cell
 from ling.kit import stdcell_folder
 from ling.library import cell
 from ling.network import Stage, parallel, series
+from liberty_text import cell_group, table_entry
 
 TYPICAL = CORNERS["typ_1p20V_25C"]
 
@@ -212,17 +213,11 @@ def kit_description(function):
 
 
 def kit_group(corner):
-    text = (stdcell_folder() / f"lib/sg13g2_stdcell_{corner}.lib").read_text()
-    start = text.index("cell (sg13g2_inv_1)")
-    return text[start:text.index("\n  cell (", start + 1)]
+    return cell_group((stdcell_folder() / f"lib/sg13g2_stdcell_{corner}.lib").read_text(), "sg13g2_inv_1")
 
 
 def kit_table(corner, kind, row, column):
-    body = kit_group(corner)
-    table = body[body.index(f"{kind} ("):]
-    values = re.search(r"values \((.*?)\);", table, re.S).group(1)
-    rows = [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]+)"', values)]
-    return rows[row][column]
+    return table_entry(kit_group(corner), kind, row, column)
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))

@@ -5,6 +5,7 @@ import pytest
 from ling.characterise import LOADS, SLEWS
 from ling.library import CELLS
 from ling.verilog import SPECIFY_CORNER, SPECIFY_POINT
+from liberty_text import cell_group, table_entry
 
 # Each specify delay of the committed Verilog is the slowest Liberty entry of
 # its path at the stated point, read here from the committed Liberty text.
@@ -17,19 +18,6 @@ def specify_delays(text):
     if "specify" not in text or not found:
         raise ValueError("the model has no specify delays")
     return found
-
-
-def cell_group(liberty, name):
-    start = liberty.index(f"  cell ({name}) {{")
-    end = liberty.find("\n  cell (", start + 1)
-    return liberty[start:end if end > 0 else len(liberty)]
-
-
-def table_entry(group, kind, row, column):
-    body = group[group.index(f"{kind} ("):]
-    values = re.search(r"values \((.*?)\);", body, re.S).group(1)
-    rows = [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]+)"', values)]
-    return rows[row][column]
 
 
 def liberty_delays(liberty, name, point):

@@ -39,7 +39,7 @@ The screen (`tests/test_side_states.py`) simulates every sensitising state of ea
 | typical corner | 16 | 15 | `B1` rising to `H_N` falling: the candidates are 2.7% faster than the state `A0&!B0&A1&!A2&B2&!A3&!B3` |
 | slow corner | 16 | 15 | the same arc and state, 4.4% |
 
-signoff's `arcs` check allows 5%, so the listed miss does not fail it.
+signoff's `arcs` check allows 5%, so the listed miss does not fail it. It stands in `signoff/pending` as `sim:side-state-ling_h_1-B1`.
 
 ## Energy, leakage and capacitance
 
