@@ -22,7 +22,7 @@ def path_delays(figures, point=SPECIFY_POINT):
     return delays
 
 
-def verilog(cell, figures=None):
+def verilog(cell, figures):
     ports = list(cell.outputs) + list(cell.inputs)
     lines = [
         f"// {cell.name}: {cell.about}",
@@ -42,11 +42,10 @@ def verilog(cell, figures=None):
             # miswired complement shows up in simulation.
             expression = f"{logic.to_verilog(cell.legal_tree)} ? {expression} : 1'bx"
         lines.append(f"  assign {name} = {expression};")
-    if figures is not None:
-        slew, load = SLEWS[SPECIFY_POINT[0]], LOADS[SPECIFY_POINT[1]]
-        lines += ["", f"  // Liberty at {SPECIFY_CORNER}, input slew {slew:g} ns, load {load:g} pF", "  specify"]
-        for (pin, output), (rise, fall) in path_delays(figures).items():
-            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
-        lines.append("  endspecify")
+    slew, load = SLEWS[SPECIFY_POINT[0]], LOADS[SPECIFY_POINT[1]]
+    lines += ["", f"  // Liberty at {SPECIFY_CORNER}, input slew {slew:g} ns, load {load:g} pF", "  specify"]
+    for (pin, output), (rise, fall) in path_delays(figures).items():
+        lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
