@@ -6,10 +6,11 @@ RUN = $(VENV)/bin/python
 SIGNOFF ?= signoff
 WORKERS ?= 2
 
-# the pictures draw nothing that the flow reads
-SOURCES = $(filter-out ling/pictures.py,$(wildcard ling/*.py))
+# the pictures and the comparison draw nothing that the flow reads
+SOURCES = $(filter-out ling/pictures.py ling/compare.py,$(wildcard ling/*.py))
 DRAWN = build/gds/.drawn
 EXTRACTED = build/extracted/.extracted
+KIT = build/kit/.extracted
 VIEWS = build/.views
 BLOCK = build/block/.routed
 export FLOW_HOME ?= /opt/orfs/flow
@@ -17,7 +18,7 @@ DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog
 
-.PHONY: all venv cells extract views update-views block pins pins-platform pictures doc-pictures signoff test clean
+.PHONY: all venv cells extract views update-views block pins pins-platform comparison pictures doc-pictures signoff test clean
 
 all: signoff
 
@@ -35,11 +36,16 @@ cells: venv
 $(DRAWN): $(VENV)/installed $(SOURCES)
 	$(DRAW)
 
-# the netlists that characterisation and signoff simulate
-extract: $(EXTRACTED)
+# the netlists that characterisation and signoff simulate, and the kit
+# cells that Yosys and ABC map each cell's function onto, for the comparison
+extract: $(EXTRACTED) $(KIT)
 
 $(EXTRACTED): $(DRAWN) signoff/ling.toml
 	$(SIGNOFF) extract signoff/ling.toml
+	touch $@
+
+$(KIT): $(VENV)/installed ling/compare.py ling/library.py signoff/ling.toml
+	$(RUN) -m ling.compare kit
 	touch $@
 
 # LEF, Verilog and Liberty into build/
@@ -76,6 +82,14 @@ PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 pins-platform: $(BLOCK)
 	$(RUN) -m flow.pin_access --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
 
+# our cells against their kit equivalents, as signoff's compare benches run
+# them, and the tables of the comparison notes in build/compare/report.md
+COMPARE_BENCHES = compare_pg compare_h compare_mand compare_sumsel
+
+comparison: $(VIEWS) $(KIT)
+	for bench in $(COMPARE_BENCHES); do $(SIGNOFF) sim signoff/ling.toml $$bench || exit 1; done
+	$(RUN) -m ling.compare report
+
 # PNG pictures of every cell and of the routed block, in the kit's layer colours
 pictures: $(DRAWN) $(BLOCK)
 	$(RUN) -m ling.pictures cells
@@ -85,7 +99,7 @@ pictures: $(DRAWN) $(BLOCK)
 doc-pictures: $(DRAWN)
 	$(RUN) -m ling.pictures doc
 
-signoff: $(VIEWS) $(BLOCK)
+signoff: $(VIEWS) $(BLOCK) $(KIT)
 	$(SIGNOFF) run signoff/ling.toml
 
 test: venv

@@ -44,7 +44,7 @@ Review of the plan
      - With ``P`` built from the ``T_N`` node of ``ling_pg``, 20 fF on ``T_N`` slows ``A`` to ``P`` from 183 ps to 308 ps at the slow corner, while signoff's ``arcs`` retries with other outputs unloaded.
      - high
      - Done in ``ling_pg_1``: the XOR has its own first stage (the inner ``TN``), 18 transistors in all. ``tests/test_generator.py`` counts them.
-     - A bench that loads ``G_N`` and ``T_N`` with 20 fF and compares ``P`` with Liberty. Row ``sim:pg-load``.
+     - The spec row ``pg_load`` at both corners. Its bench loads ``G_N`` and ``T_N`` of one cell with 20 fF and holds each of the eight delays to ``P`` within 5% of the same delay in an unloaded cell. The fault ``pg_shared_tn`` builds ``P`` from ``T_N`` again, and the row refuses it.
      - 1, 3
    * - 6
      - Kit glue (``nor3_1``, ``a21oi``, ``o21ai``) stood on paths as deep as the one through ``H``. ``nor3_1`` alone took 287 ps at 20 fF.

@@ -171,6 +171,7 @@ class Job:
     slew: float                     # ns
     load: float                     # pF
     settle: float = 0.0
+    gates: float = 0.0              # pF of fanout gates besides the capacitor, for step and settle only
 
     @property
     def ramp(self):
@@ -181,7 +182,8 @@ class Job:
         return self.ramp, LEAD_NS, LEAD_NS + self.ramp + self.settle
 
     def step(self):
-        return min(STEP_NS[1], max(STEP_NS[0], min(self.ramp / 10, STEP_NS[0] + STEP_NS_PER_PF * self.load)))
+        load = self.load + self.gates
+        return min(STEP_NS[1], max(STEP_NS[0], min(self.ramp / 10, STEP_NS[0] + STEP_NS_PER_PF * load)))
 
 
 @dataclass
@@ -198,11 +200,29 @@ def initial_settle(load):
     return SETTLE_NS + SETTLE_NS_PER_PF * load
 
 
-class Bench:
-    """Decks for one cell, corner and related pin."""
+@dataclass(frozen=True)
+class Fanout:
+    """Gate inputs of a kit cell as the load of every output, fed from their own supply."""
+    cell: str
+    ports: tuple                    # the subcircuit's ports in order
+    input: str
+    count: int
 
-    def __init__(self, cell, corner, netlist, pin, kit=KIT):
+
+def corner_lines(corner, kit=KIT):
+    return model_lines(corner, kit) + [f".temp {corner.temp}"]
+
+
+class Bench:
+    """Decks for one cell, corner and related pin.
+
+    models replaces the kit's corner lines, as where signoff hands a header;
+    with a fanout the outputs drive those gates besides their capacitors.
+    """
+
+    def __init__(self, cell, corner, netlist, pin, kit=KIT, models=None, fanout=None):
         self.cell, self.corner, self.netlist, self.pin, self.kit = cell, corner, Path(netlist), pin, kit
+        self.models, self.fanout = models, fanout
         self.ports = cell_ports(netlist, cell)
         followers = arc_rules.pairs(cell)
         self.moved = [pin] + [name for name, leader in followers.items() if leader == pin]
@@ -217,8 +237,8 @@ class Bench:
     def deck(self, jobs):
         vdd = self.corner.vdd
         lines = [f"* {self.cell.name} {self.pin} at {self.corner.name}"]
-        lines += model_lines(self.corner, self.kit)
-        lines += [f".temp {self.corner.temp}", f'.include "{self.netlist.resolve()}"', ""]
+        lines += self.models or corner_lines(self.corner, self.kit)
+        lines += [f'.include "{self.netlist.resolve()}"', ""]
 
         # supplies and sources
         lines += [f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
@@ -228,6 +248,7 @@ class Bench:
         # device and loads
         lines.append(f"xcell {' '.join(self.ports)} {self.cell.name}")
         lines += [f"cload{index} {name} 0 1f" for index, name in enumerate(self.outputs)]
+        lines += self._fanout_lines()
         lines += ["", ".control"]
 
         names = []
@@ -236,6 +257,17 @@ class Bench:
             lines += self._job_lines(number, job, names[-1])
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n", names
+
+    def _fanout_lines(self):
+        if not self.fanout:
+            return []
+        lines = [f"vload VLOAD 0 {self.corner.vdd}"]
+        for index, output in enumerate(self.outputs):
+            for copy in range(self.fanout.count):
+                nets = {"VDD": "VLOAD", "VSS": "VSS", self.fanout.input: output}
+                ports = [nets.get(port, f"load{index}_{copy}_{port}") for port in self.fanout.ports]
+                lines.append(f"xload{index}_{copy} {' '.join(ports)} {self.fanout.cell}")
+        return lines
 
     def _job_lines(self, number, job, names):
         vdd = self.corner.vdd
@@ -326,7 +358,8 @@ class Bench:
         return " ".join(f"{name}={value}" for name, value in list(state) + [(self.pin, level)])
 
     def run(self, jobs, folder):
-        jobs = [Job(job.state, job.slew, job.load, job.settle or initial_settle(job.load)) for job in jobs]
+        jobs = [Job(job.state, job.slew, job.load, job.settle or initial_settle(job.load + job.gates), job.gates)
+                for job in jobs]
         results = [None] * len(jobs)
         waiting = list(range(len(jobs)))
         for attempt in range(SETTLE_TRIES):
@@ -348,13 +381,12 @@ class Bench:
                                f"with {self._text(job.state, 0)}")
 
 
-def leakage_deck(cell, corner, netlist, states, kit=KIT):
+def leakage_deck(cell, corner, netlist, states, kit=KIT, models=None):
     ports = cell_ports(netlist, cell)
     vdd = corner.vdd
     lines = [f"* {cell.name} leakage at {corner.name}"]
-    lines += model_lines(corner, kit)
-    lines += [f".temp {corner.temp}", f'.include "{Path(netlist).resolve()}"', "",
-              f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    lines += models or corner_lines(corner, kit)
+    lines += [f'.include "{Path(netlist).resolve()}"', "", f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
     lines += [f"vpin{index} {name} 0 0" for index, name in enumerate(cell.inputs)]
     lines += [f"xcell {' '.join(ports)} {cell.name}", "", ".control"]
     names = []
@@ -367,11 +399,11 @@ def leakage_deck(cell, corner, netlist, states, kit=KIT):
     return "\n".join(lines) + "\n", names
 
 
-def leakage(cell, corner, netlist, folder, kit=KIT):
+def leakage(cell, corner, netlist, folder, kit=KIT, models=None):
     """(when, W) for every legal state of the driven inputs."""
     states = list(cell.vectors())
     drivers = arc_rules.drivers(cell)
-    deck, names = leakage_deck(cell, corner, netlist, states, kit)
+    deck, names = leakage_deck(cell, corner, netlist, states, kit, models)
     values = parse_measures(run_ngspice(deck, folder, kit), names)
     found = []
     for name, state in zip(names, states):

@@ -42,6 +42,8 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 
 `make pins` counts the on-grid Metal2 access points of every pin on the routed test block, as signoff's bench `pins` does. `make pins-platform` counts them again under the ORFS platform's own track file, at every phase of its pitches against the site and the row. It takes about two hours of one core's time, 23 minutes with `WORKERS=6` on an 8-core machine, and CI leaves it out (see `doc/pin_access.md`).
 
+`make comparison` runs signoff's four `compare` benches, which simulate each central cell beside the kit cells that Yosys and ABC map its function onto, and writes their tables into `build/compare/report.md` (see `doc/comparison.md`). `signoff run` runs the same benches, and CI prints the tables after the verdict.
+
 `make pictures` draws every cell and the routed test block as PNG into `build/pictures/`, with KLayout in the kit's layer colours, and `make doc-pictures` writes the small cell pictures of `doc/cells.md`.
 
 ## The verdict
@@ -67,8 +69,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `sign
 | `cells/` | generated schematics, committed |
 | `lef/`, `lib/`, `verilog/` | generated views, committed |
 | `signoff/` | `ling.toml`, the locked `ling.limits.toml`, `pending` |
+| `benches/` | ngspice decks of our own signoff benches |
 | `flow/` | ORFS configuration, the netlist writer of the routed test block and the pin-access measurement |
 | `tests/` | pytest tests, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design notes, pin access, the flexcell study, the design review table and the cell pictures |
+| `doc/` | design notes, characterisation, the comparison with the kit, pin access, the flexcell study, the design review table and the cell pictures |
 
 GDS, extracted netlists, simulation output and the fresh views stay in `build/` and are never committed.
