@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import arcs as arc_rules
 from . import logic
-from .characterise import (CORNERS, KIT, Bench, Fanout, Job, MeasurementError, corner_lines, leakage,
+from .characterise import (CORNERS, Bench, Fanout, Job, MeasurementError, corner_lines, leakage,
                            subcircuit_ports)
 from .kit import KitError, stdcell_folder
 from .library import CELLS, cell as load_cell
@@ -36,7 +36,7 @@ KIT_FOLDER = Path("build/kit")
 RESULTS = Path("build/compare")
 CONFIG = "signoff/ling.toml"
 
-# figure -> how it is taken over the arcs of an output or over the states
+# the figures of each side, in the order printed
 KINDS = ("delay", "arc_delay", "transition", "energy", "capacitance", "leakage", "area")
 
 _INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\)\s*;", re.M | re.S)
@@ -291,7 +291,7 @@ def measure(side, corner, folder):
 
     Every sensitising state runs at the fanout load. The capacitor load takes
     only the states that were slowest there, for each arc and edge, since all
-    of them would double the time of ling_h_1.
+    of them would nearly double the time of ling_h_1.
     """
     figures = {"delay": {}, "arc_delay": {}, "transition": {}, "energy": {}, "capacitance": {}}
     chosen = None

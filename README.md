@@ -26,7 +26,7 @@ On a fresh machine, from the repository's root:
 
 `make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default.
 
-On two cores a whole `make` takes about 23 minutes, of which the characterisation in `make views` takes 14 and `signoff run` 7. The Python packages take about 570 MB in `.venv`, and `build/` holds about 80 MB after a whole run. These figures come from `.ci/run` on a clean clone of commit d0ffb85, run under `taskset -c 0,1`, which took 1606 s in all.
+On two cores a whole `make` takes about 27 minutes, of which the characterisation in `make views` takes 11 and `signoff run` 11. The Python packages take about 570 MB in `.venv`, and `build/` holds about 95 MB after a whole run. These figures come from `.ci/run` on a clean clone of commit 72071fe, run under `taskset -c 0,1`, which took 1604 s in all.
 
 Every view is written into `build/` first, and signoff checks those fresh files. Its `rebuilt` check compares them with the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`. When a change to the views is meant, `make update-views` copies the fresh views over the committed ones, to be committed with the change.
 

@@ -31,13 +31,15 @@ signoff runs one command bench for each cell, `compare_pg`, `compare_h`, `compar
 | Leakage | from VDD, the mean over every legal input state |
 | Area | from the LEF, against the sum of the kit cells' LEF sizes |
 
-Every sensitising state runs at the fanout load. The capacitor load runs only the state that was slowest at the fanout load for each arc and edge, which halves the time of `ling_h_1`. Each figure is ours over the kit's, so a ratio below 1 is ours faster, smaller or more frugal. The ratios are `stretch` rows of the signoff configuration with a goal of at most 1, and they gate nothing. CI prints them in signoff's verdict and prints the tables below from the same runs (`python -m ling.compare report`).
+In the CI run of commit 72071fe on two cores the `spec` check, which runs these benches with `pg_load` and `pins`, took 539 s, and the whole `signoff run` 642 s against 363 s in the CI run of commit fad3f78. `compare_h` is the longest bench, about five minutes for each corner on one core in our runs, with 240 sensitising states of `ling_h_1` on each side.
+
+Every sensitising state runs at the fanout load. The capacitor load runs only the state that was slowest at the fanout load for each arc and edge, to save time on `ling_h_1`. Each figure is ours over the kit's, so a ratio below 1 is ours faster, smaller or more frugal. The ratios are `stretch` rows of the signoff configuration with a goal of at most 1, and they gate nothing. CI prints them in signoff's verdict and prints the tables below from the same runs (`python -m ling.compare report`).
 
 Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion.
 
 ## Results
 
-The tables are written by `python -m ling.compare report` from the benches' results. These come from `make comparison` on this machine, on the tree of the commit that added these notes, and CI prints the same tables on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
+The tables are written by `python -m ling.compare report` from the benches' results. These come from the CI run of commit 72071fe on a clean clone under `taskset -c 0,1`, and `make comparison` on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
 
 ### Outputs
 
