@@ -316,13 +316,20 @@ def saturation_current(tmp_path, width):
     return float(match.group(1))
 
 
-def test_one_of_our_delays_matches_a_hand_calculation(pg_sides, tmp_path):
+# At the bench's own 0.06 ns edge the step model leaves out the ramp: the
+# bench gave 80 ps against 48.5 ps by hand, 1.66 times.
+HAND_SLEWS = [SLEWS[0], pytest.param(compare.SLEW, marks=pytest.mark.xfail(
+    reason="listed miss: the step model leaves out the 0.1 ns input ramp, 1.66 times short", strict=True))]
+
+
+@pytest.mark.parametrize("slew", HAND_SLEWS, ids=["fastest edge", "bench edge"])
+def test_one_of_our_delays_matches_a_hand_calculation(pg_sides, tmp_path, slew):
     # T_N of ling_pg_1 falls through one NMOS finger when A rises with B low.
     # Hand: 0.69 R C for a step input, with R the switching resistance
     # 3/4 VDD / IDSAT of that finger and C the 20 fF load, the wiring that
-    # extraction put on T_N and 0.8 fF per um of diffusion. The bench takes
-    # the index's fastest input edge, nearest to a step. The rise goes through
-    # two PMOS in series, about twice as slow, so a swapped edge shows.
+    # extraction put on T_N and 0.8 fF per um of diffusion. The index's
+    # fastest input edge is nearest to a step. The rise goes through two PMOS
+    # in series, about twice as slow, so a swapped edge shows.
     ours, _ = pg_sides
     text = ours.netlist.read_text()
     devices = re.findall(r"^X\S+ (\S+) (\S+) (\S+) \S+ (sg13_lv_\w+) .*?w=([0-9.]+)u", text, re.M)
@@ -338,7 +345,7 @@ def test_one_of_our_delays_matches_a_hand_calculation(pg_sides, tmp_path):
     hand = 0.69 * resistance * capacitance
 
     bench = compare.Bench(ours.cell, TYPICAL, ours.netlist, "A", models=ours.models)
-    (result,) = bench.run([Job((("B", 0),), SLEWS[0], compare.CAPACITOR)], tmp_path / "bench")
+    (result,) = bench.run([Job((("B", 0),), slew, compare.CAPACITOR)], tmp_path / "bench")
     assert hand / 1.5 < result.delays["T_N", "r"] < hand * 1.5
 
 

@@ -35,7 +35,7 @@ In the CI run of commit 72071fe on two cores the `spec` check, which runs these 
 
 Every sensitising state runs at the fanout load. The capacitor load runs only the state that was slowest at the fanout load for each arc and edge, to save time on `ling_h_1`. Each figure is ours over the kit's, so a ratio below 1 is ours faster, smaller or more frugal. The ratios are `stretch` rows of the signoff configuration with a goal of at most 1, and they gate nothing. CI prints them in signoff's verdict and prints the tables below from the same runs (`python -m ling.compare report`).
 
-Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion.
+Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion. At the bench's own 0.06 ns edge the same hand figure is 1.66 times short, since a step model leaves out the ramp. That case stays in as a listed miss, with its row in `signoff/pending`.
 
 ## Results
 
