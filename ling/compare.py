@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import arcs as arc_rules
 from . import logic
+from .checks import LEF_MACRO, LEF_SIZE
 from .characterise import (CORNERS, Bench, Fanout, Job, MeasurementError, corner_lines, leakage,
                            subcircuit_ports)
 from .kit import KitError, stdcell_folder
@@ -32,6 +33,7 @@ LOADS = ("fanout", "capacitor")
 MAPPING_CORNER = "typ_1p20V_25C"
 NOT_MAPPED = ("*_2", "*_4", "*_8", "*_16", "sg13g2_dlygate*", "sg13g2_sighold", "sg13g2_antennanp")
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT_FOLDER = Path("build/kit")
 RESULTS = Path("build/compare")
 CONFIG = "signoff/ling.toml"
@@ -41,8 +43,6 @@ KINDS = ("delay", "arc_delay", "transition", "energy", "capacitance", "leakage",
 
 _INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\)\s*;", re.M | re.S)
 _CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([\w\\\[\]]*)\s*\)")
-_MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.M | re.S)
-_SIZE = re.compile(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)")
 
 
 class CompareError(RuntimeError):
@@ -180,8 +180,8 @@ def prepare_kit(names, folder=KIT_FOLDER, config=CONFIG):
         found = Equivalent(cell, read_mapping(mapped.read_text(), cell))
         kit_cells |= set(found.kit_cells)
         print(f"{name}: {' '.join(found.kit_cells)}")
-    command = ["signoff", "extract", config, *sorted(kit_cells), "--to", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
+    command = ["signoff", "extract", config, *sorted(kit_cells), "--to", str(Path(folder).resolve())]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise CompareError(f"signoff extract failed: {(result.stderr or result.stdout).strip()[-400:]}")
     for name in sorted(kit_cells):
@@ -192,8 +192,8 @@ def prepare_kit(names, folder=KIT_FOLDER, config=CONFIG):
 
 def lef_areas(text):
     areas = {}
-    for name, body in _MACRO.findall(text):
-        size = _SIZE.search(body)
+    for name, body in LEF_MACRO.findall(text):
+        size = LEF_SIZE.search(body)
         if not size:
             raise CompareError(f"MACRO {name} has no SIZE")
         areas[name] = float(size.group(1)) * float(size.group(2))

@@ -1,12 +1,11 @@
 import json
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from ling import compare
-from ling.characterise import CORNERS, SLEWS, Job, MeasurementError, Result, corner_lines
+from ling.characterise import CORNERS, SLEWS, Job, MeasurementError, Result, corner_lines, run_ngspice
 from ling.compare import CompareError, Equivalent, Instance
 from ling.kit import stdcell_folder
 from ling.library import cell
@@ -264,15 +263,11 @@ def test_a_result_without_the_kit_side_fails(tmp_path):
 # Second sources: the kit's Liberty, and a hand calculation
 
 @pytest.fixture(scope="module")
-def kit_folder(tmp_path_factory, root):
+def kit_folder(tmp_path_factory):
     if shutil.which("signoff") is None or shutil.which("yosys") is None:
         pytest.fail("signoff and yosys are needed to map and extract the kit cells")
     folder = tmp_path_factory.mktemp("kit")
-    mapped = compare.map_to_kit(cell("ling_pg_1"), folder)
-    kit_cells = compare.Equivalent(cell("ling_pg_1"), compare.read_mapping(mapped.read_text(), cell("ling_pg_1")))
-    names = sorted(set(kit_cells.kit_cells) | {compare.FANOUT_CELL})
-    subprocess.run(["signoff", "extract", "signoff/ling.toml", *names, "--to", str(folder)],
-                   cwd=root, check=True, capture_output=True)
+    compare.prepare_kit(["ling_pg_1"], folder)
     return folder
 
 
@@ -308,7 +303,6 @@ def saturation_current(tmp_path, width):
                       f"xn d g 0 0 sg13_lv_nmos w={width}u l=0.13u",
                       f"vd d 0 {TYPICAL.vdd}", f"vg g 0 {TYPICAL.vdd}",
                       ".control", "op", "print -i(vd)", ".endc", ".end", ""])
-    from ling.characterise import run_ngspice
     text = run_ngspice(deck, tmp_path)
     match = re.search(r"-i\(vd\)\s*=\s*(\S+)", text)
     if not match:
