@@ -60,7 +60,8 @@ $(VIEWS): $(EXTRACTED)
 update-views: $(VIEWS)
 	for kind in $(VIEW_KINDS); do rm -f $$kind/*.*; cp build/$$kind/*.* $$kind/; done
 
-# the routed test block, by OpenROAD-flow-scripts in its own folder, on the views just written
+# the routed test block, by OpenROAD-flow-scripts in its own folder, on the
+# views just written, and its pin access, counted once for signoff's bench pins
 block: $(BLOCK)
 
 $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
@@ -69,18 +70,21 @@ $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 	cd build/block && $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/build/block WORKERS=$(WORKERS) > flow.log 2>&1 || { tail -n 30 flow.log; exit 1; }
 	$(RUN) -m flow.test_block check build/block --def build/block/results/ihp-sg13g2/ling_test_block/base/6_final.def
+	$(RUN) -m flow.pin_access measure --threads $(WORKERS)
 	touch $@
 
-# pin access on the routed block, as signoff's bench pins runs it
+# pin access on the routed block counted again, and the figures of signoff's bench pins
 pins: $(BLOCK)
-	$(RUN) -m flow.pin_access --threads $(WORKERS)
+	$(RUN) -m flow.pin_access measure --threads $(WORKERS)
+	$(RUN) -m flow.pin_access check
 
 # the same, and again under the platform's own track file at every phase.
 # About two hours of one core's time, so CI leaves it out.
 PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 pins-platform: $(BLOCK)
-	$(RUN) -m flow.pin_access --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
+	$(RUN) -m flow.pin_access measure --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
+	$(RUN) -m flow.pin_access check
 
 # our cells against their kit equivalents, as signoff's compare benches run
 # them, and the tables of the comparison notes in build/compare/report.md

@@ -6,6 +6,7 @@ access section defines it.
 """
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -586,70 +587,143 @@ def platform_table(spreads, library, kit, ours):
     return "\n".join(lines) + "\n"
 
 
+# the result that the block step writes and the bench reads
+
+RESULT = ROOT / "build/pin_access/result.txt"
+
+_RESULT_FORMS = {
+    "digest": re.compile(r"^digest ([0-9a-f]{64})$"),
+    "pin": re.compile(r"^pin (library|kit) (\S+) (\S+) (\S+) (\d+) (\d+) (\d+) (\d+)$"),
+    "end": re.compile(r"^end (\d+)$"),
+}
+
+
+@dataclass
+class Result:
+    digest: str
+    full: dict                      # (master, orientation, pin) -> PinCount
+    default: dict                   # (master, orientation, pin) -> on-grid points of the default run
+    library: set
+    kit: set
+
+
+def digest(path):
+    """SHA-256 of a file, in hex."""
+    found = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for chunk in iter(lambda: stream.read(1 << 20), b""):
+            found.update(chunk)
+    return found.hexdigest()
+
+
+def result_lines(key, full, default, library, kit):
+    lines = [f"digest {key}"]
+    for group, masters in (("library", library), ("kit", kit)):
+        for master, orientation, pin in sorted(entry for entry in full if entry[0] in masters):
+            found = full[(master, orientation, pin)]
+            lines.append(f"pin {group} {master} {orientation} {pin} {found.points} {found.x_points} "
+                         f"{found.tracks} {default[(master, orientation, pin)].points}")
+    lines.append(f"end {len(lines) - 1}")
+    return lines
+
+
+def read_result(text):
+    """The result of result_lines. Any other line, a missing record or a list cut short fails."""
+    keys, full, default, library, kit = [], {}, {}, set(), set()
+    ended = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if ended is not None:
+            raise PinAccessError(f"line {number} follows the end record")
+        kind = line.split(" ", 1)[0]
+        match = _RESULT_FORMS[kind].match(line) if kind in _RESULT_FORMS else None
+        if not match:
+            raise PinAccessError(f"cannot read line {number}: {line!r}")
+        values = match.groups()
+        if kind == "digest":
+            keys.append(values[0])
+        elif kind == "pin":
+            group, master, orientation, pin, points, x_points, tracks, points_default = values
+            if orientation not in ORIENTATIONS:
+                raise PinAccessError(f"line {number}: unknown orientation {orientation}")
+            entry = (master, orientation, pin)
+            if entry in full:
+                raise PinAccessError(f"line {number}: {master} {pin} {orientation} is listed twice")
+            full[entry] = PinCount(int(points), int(x_points), int(tracks))
+            default[entry] = int(points_default)
+            (library if group == "library" else kit).add(master)
+        else:
+            ended = int(values[0])
+    if len(keys) != 1:
+        raise PinAccessError(f"the result has {len(keys)} digest records, not one")
+    if ended is None:
+        raise PinAccessError("the result has no end record; it was cut short")
+    if ended != len(full):
+        raise PinAccessError(f"the end record counts {ended} pins, the result holds {len(full)}")
+    if library & kit:
+        raise PinAccessError(f"{', '.join(sorted(library & kit))} stands as library and as kit")
+    if not library or not kit:
+        raise PinAccessError("the result holds no library pin or no kit pin")
+    return Result(keys[0], full, default, library, kit)
+
+
+def load_result(path, odb):
+    """The result at path, if it counts the database now at odb."""
+    if not Path(path).is_file():
+        raise PinAccessError(f"{path} is missing; run make pins")
+    if not Path(odb).is_file():
+        raise PinAccessError(f"{odb} is missing; run make block")
+    try:
+        found = read_result(Path(path).read_text())
+    except PinAccessError as error:
+        raise PinAccessError(f"{path}: {error}; run make pins") from error
+    # Keep the message short, since signoff cuts a long one
+    now = digest(odb)
+    if found.digest != now:
+        raise PinAccessError(f"{path} is stale, run make pins: it counts a database of SHA-256 {found.digest[:12]}, "
+                             f"and the one on disk has {now[:12]}")
+    return found
+
+
 def write_report(folder, name, lines):
-    # signoff runs the bench once for each corner, at the same time
+    # Stage and rename, so that a reader finds the old file or the new one whole
     folder.mkdir(parents=True, exist_ok=True)
     staged = folder / f".{name}.{os.getpid()}"
     staged.write_text("\n".join(lines) + "\n")
     os.replace(staged, folder / name)
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("odb", type=Path, nargs="?", default=ODB, help="the routed block")
-    parser.add_argument("--report", type=Path, default=ROOT / "build/pin_access")
-    parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="the folder for OpenROAD's runs; the report's folder by default")
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="a netlist whose cells' ports the measured pins must equal")
-    parser.add_argument("--threads", type=int, default=int(os.environ.get("WORKERS", "2")))
-    parser.add_argument("--platform-tracks", type=Path,
-                        help="count again under this track file, over every phase, beside the block's own tracks")
-    options = parser.parse_args(arguments)
+def measure_command(options):
+    """Count on the routed block, and write the result and the report."""
     work = options.work or options.report
     try:
+        if not options.odb.is_file():
+            raise PinAccessError(f"{options.odb} is missing; run make block")
+        before = digest(options.odb)
         full, default, library, kit = measure(options.odb, work / "block_tracks", options.threads)
-        if options.netlist:
-            problems = check_ports(netlist_ports(options.netlist.read_text()), full)
-            if problems:
-                raise PinAccessError("; ".join(problems))
-        ours = {key: value for key, value in full.items() if key[0] in library}
-        theirs = {key: value for key, value in full.items() if key[0] in kit}
-        least_ours, _ = least(ours)
-        least_kit, _ = least(theirs)
-        least_tracks, _ = least(ours, "tracks")
-        least_x_points, _ = least(ours, "x_points")
-        least_default, _ = least({key: value for key, value in default.items() if key[0] in library})
         platform = None
         if options.platform_tracks:
             platform = measure_platform(options.odb, options.platform_tracks, work / "platform_tracks",
                                         sorted(library), options.threads)
+        if digest(options.odb) != before:
+            raise PinAccessError(f"{options.odb} changed while it was counted")
+        result = result_lines(before, full, default, library, kit)
+        read_result("\n".join(result))
     except (PinAccessError, OSError) as error:
         print(f"pin access: {error}", file=sys.stderr)
         return 1
 
-    missing = below(ours)
+    ours = {key: value for key, value in full.items() if key[0] in library}
     lines = [f"{master} {pin} {orientation}: {points} point{'s' if points != 1 else ''}"
-             for (master, orientation, pin), points in missing]
+             for (master, orientation, pin), points in below(ours)]
     report = ["# Pin access of the routed test block", "",
               f"On-grid points of pin_access with -min_access_points {ALL_POINTS}, and with the default, "
               f"on {options.odb}, under the block's own tracks.", "",
               table(full, default, library, kit), "## Pins below two points", ""]
     report += [f"- {line}" for line in lines] or ["None."]
     write_report(options.report, "report.md", report)
-
-    for master, orientation, pin in sorted(ours):
-        found = ours[(master, orientation, pin)]
-        print(f"pin {master} {pin} {orientation}: {found.points} on-grid, {found.x_points} with x on a Metal2 track, "
-              f"{found.tracks} Metal2 tracks, {default[(master, orientation, pin)].points} on-grid in the default run")
-    for line in lines:
-        print(f"below two: {line}")
-    print(f"least_points = {least_ours}")
-    print(f"least_points_default = {least_default}")
-    print(f"least_x_points = {least_x_points}")
-    print(f"least_tracks = {least_tracks}")
-    print(f"kit_least_points = {least_kit}")
-    print(f"pins_below_two = {len(missing)}")
+    write_report(options.report, RESULT.name, result)
+    print(f"pin access: {len(ours)} pins of {len(library)} cells counted on {options.odb} "
+          f"(SHA-256 {before}), in {options.report / RESULT.name}")
 
     if platform:
         spreads, cells, neighbours_met, phases = platform
@@ -664,6 +738,65 @@ def main(arguments=None):
         print(f"platform_least_points = {worst_ours}")
         print(f"platform_kit_least_points = {worst_kit}")
     return 0
+
+
+def check_command(options):
+    """Print the figures of the result, if it counts the routed block on disk."""
+    try:
+        result = load_result(options.result, options.odb)
+        if options.netlist:
+            problems = check_ports(netlist_ports(options.netlist.read_text()), result.full)
+            if problems:
+                raise PinAccessError("; ".join(problems))
+        ours = {key: value for key, value in result.full.items() if key[0] in result.library}
+        theirs = {key: value for key, value in result.full.items() if key[0] in result.kit}
+        least_ours, _ = least(ours)
+        least_kit, _ = least(theirs)
+        least_tracks, _ = least(ours, "tracks")
+        least_x_points, _ = least(ours, "x_points")
+        least_default = min(result.default[key] for key in ours)
+    except (PinAccessError, OSError) as error:
+        print(f"pin access: {error}", file=sys.stderr)
+        return 1
+
+    missing = below(ours)
+    for master, orientation, pin in sorted(ours):
+        found = ours[(master, orientation, pin)]
+        print(f"pin {master} {pin} {orientation}: {found.points} on-grid, {found.x_points} with x on a Metal2 track, "
+              f"{found.tracks} Metal2 tracks, {result.default[(master, orientation, pin)]} on-grid in the default run")
+    for (master, orientation, pin), points in missing:
+        print(f"below two: {master} {pin} {orientation}: {points} point{'s' if points != 1 else ''}")
+    print(f"least_points = {least_ours}")
+    print(f"least_points_default = {least_default}")
+    print(f"least_x_points = {least_x_points}")
+    print(f"least_tracks = {least_tracks}")
+    print(f"kit_least_points = {least_kit}")
+    print(f"pins_below_two = {len(missing)}")
+    return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    measure_parser = commands.add_parser("measure", help="count on the routed block and write the result")
+    measure_parser.add_argument("odb", type=Path, nargs="?", default=ODB, help="the routed block")
+    measure_parser.add_argument("--report", type=Path, default=RESULT.parent)
+    measure_parser.add_argument("--work", type=Path, help="the folder for OpenROAD's runs; the report's by default")
+    measure_parser.add_argument("--threads", type=int, default=int(os.environ.get("WORKERS", "2")))
+    measure_parser.add_argument("--platform-tracks", type=Path,
+                                help="count again under this track file, over every phase, beside the block's own")
+    measure_parser.set_defaults(run=measure_command)
+
+    check_parser = commands.add_parser("check", help="print the figures of the result of the routed block on disk")
+    check_parser.add_argument("odb", type=Path, nargs="?", default=ODB, help="the routed block")
+    check_parser.add_argument("--result", type=Path, default=RESULT)
+    check_parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                              help="a netlist whose cells' ports the measured pins must equal")
+    check_parser.set_defaults(run=check_command)
+
+    options = parser.parse_args(arguments)
+    return options.run(options)
 
 
 if __name__ == "__main__":

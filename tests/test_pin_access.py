@@ -1,3 +1,5 @@
+import hashlib
+
 import pytest
 
 from flow import pin_access
@@ -401,31 +403,98 @@ def test_the_table_holds_library_and_kit_rows_only():
                     "| sg13g2_inv_1 | A | R0 | 1 | 1 | 1 | 1 |"]
 
 
-def test_main_fails_without_a_block(tmp_path, capsys):
-    assert pin_access.main([str(tmp_path / "none.odb"), "--report", str(tmp_path)]) == 1
+def test_measure_fails_without_a_block(tmp_path, capsys):
+    assert pin_access.main(["measure", str(tmp_path / "none.odb"), "--report", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+    assert not (tmp_path / "result.txt").exists()
 
 
-def test_main_prints_the_figures_and_passes(tmp_path, capsys, monkeypatch):
-    counts = counted([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1", "ling_test_1 Y 1440 1260 Metal1 1",
-                      "ling_test_1 Y 1440 1680 Metal1 1"])
+# the result that the block step writes and the bench reads
+
+FIGURES = [KIT_POINT, "ling_test_1 A 480 1680 Metal1 1", "ling_test_1 Y 1440 1260 Metal1 1",
+           "ling_test_1 Y 1440 1680 Metal1 1"]
+
+
+@pytest.fixture
+def block(tmp_path, monkeypatch):
+    """A database and its result, written by the measure command with OpenROAD's count replaced."""
+    counts = counted(FIGURES)
     monkeypatch.setattr(pin_access, "measure", lambda *_: (counts, counts, {"ling_test_1"}, {"sg13g2_inv_1"}))
-    assert pin_access.main([str(tmp_path / "block.odb"), "--report", str(tmp_path)]) == 0
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    odb = tmp_path / "block.odb"
+    odb.write_bytes(b"routed block")
+    assert pin_access.main(["measure", str(odb), "--report", str(tmp_path)]) == 0
+    return odb, tmp_path / "result.txt"
+
+
+def check(block, *more):
+    odb, result = block
+    return pin_access.main(["check", str(odb), "--result", str(result), *more])
+
+
+def test_the_result_is_written_and_read_back(block):
+    odb, result = block
+    found = pin_access.read_result(result.read_text())
+    assert found.digest == hashlib.sha256(b"routed block").hexdigest()
+    assert found.full == counted(FIGURES)
+    assert found.default[("ling_test_1", "R0", "Y")] == 2
+    assert found.library == {"ling_test_1"} and found.kit == {"sg13g2_inv_1"}
+    assert "- ling_test_1 A R0: 1 point" in (result.parent / "report.md").read_text()
+
+
+def test_a_matching_digest_prints_the_figures_and_passes(block, capsys):
+    assert check(block) == 0
     printed = capsys.readouterr().out
     assert "least_points = 1\n" in printed and "least_tracks = 1\n" in printed and "pins_below_two = 1\n" in printed
+    assert "least_points_default = 1\n" in printed and "kit_least_points = 1\n" in printed
     assert "below two: ling_test_1 A R0: 1 point" in printed
     assert ("pin ling_test_1 Y R0: 2 on-grid, 2 with x on a Metal2 track, 1 Metal2 tracks, "
             "2 on-grid in the default run") in printed
-    assert "- ling_test_1 A R0: 1 point" in (tmp_path / "report.md").read_text()
 
 
-def test_main_fails_on_a_netlist_of_other_ports(tmp_path, capsys, monkeypatch):
-    counts = counted([KIT_POINT])
-    monkeypatch.setattr(pin_access, "measure", lambda *_: (counts, counts, {"ling_test_1"}, {"sg13g2_inv_1"}))
+def test_a_missing_result_fails(block, capsys):
+    block[1].unlink()
+    assert check(block) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_a_stale_digest_fails(block, capsys):
+    block[0].write_bytes(b"routed again")
+    assert check(block) == 1
+    assert "stale" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [
+    ("end 3", "end 3\nnote counted twice"),
+    ("pin library ling_test_1 R0 A 1 1 1 1", "pin library ling_test_1 R0 A 1 1 1"),
+    ("pin kit sg13g2_inv_1 R0 A 1 1 1 1", "pin kit sg13g2_inv_1 R0 A one 1 1 1"),
+    ("digest ", "digest_sha256 "),
+    ("end 3\n", ""),
+    ("end 3", "end 4"),
+], ids=["unparsed line", "missing field", "garbled field", "no digest", "no end", "cut short"])
+def test_a_garbled_or_incomplete_result_fails(block, capsys, old, new):
+    result = block[1]
+    text = result.read_text()
+    assert old in text
+    result.write_text(text.replace(old, new))
+    assert check(block) == 1
+    assert f"{result}:" in capsys.readouterr().err
+
+
+def test_a_result_without_kit_pins_fails():
+    counts = counted(FIGURES)
+    lines = pin_access.result_lines("0" * 64, counts, counts, {"ling_test_1"}, set())
+    with pytest.raises(PinAccessError, match="no kit pin"):
+        pin_access.read_result("\n".join(lines))
+
+
+def test_a_netlist_of_other_ports_fails(block, tmp_path, capsys):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(NETLIST.replace("Y A VDD", "Y A B VDD"))
-    assert pin_access.main([str(tmp_path / "block.odb"), "--report", str(tmp_path), "--netlist", str(netlist)]) == 1
+    assert check(block, "--netlist", str(netlist)) == 1
     assert "differ" in capsys.readouterr().err
+    netlist.write_text(NETLIST)
+    assert check(block, "--netlist", str(netlist)) == 0
 
 
 def test_the_platform_table_sets_each_spread_beside_the_block_count():

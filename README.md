@@ -37,10 +37,10 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 | fresh LEF, Liberty and Verilog | `build/lef/`, `build/lib/`, `build/verilog/` |
 | the routed test block | `build/block/results/ihp-sg13g2/ling_test_block/base/` (`6_final.odb`, `6_final.gds`), with the flow's log in `build/block/flow.log` |
 | signoff's verdict, figures and items | `build/signoff/ling/report.json`, with each tool's script and log beside it |
-| pin access | `build/pin_access/report.md` |
+| pin access | `build/pin_access/report.md`, with the bench's figures in `build/pin_access/result.txt` |
 | pictures | `build/pictures/` |
 
-`make pins` counts the on-grid Metal2 access points of every pin on the routed test block, as signoff's bench `pins` does. `make pins-platform` counts them again under the ORFS platform's own track file, at every phase of its pitches against the site and the row. It takes about two hours of one core's time, 23 minutes with `WORKERS=6` on an 8-core machine, and CI leaves it out (see `doc/pin_access.md`).
+`make block` counts the on-grid Metal2 access points of every pin on the routed test block once, and signoff's bench `pins` prints that count after it has checked that the count belongs to the block on disk. `make pins` counts again. `make pins-platform` counts them again under the ORFS platform's own track file, at every phase of its pitches against the site and the row. It takes about two hours of one core's time, 23 minutes with `WORKERS=6` on an 8-core machine, and CI leaves it out (see `doc/pin_access.md`).
 
 `make comparison` runs signoff's four `compare` benches, which simulate each central cell beside the kit cells that Yosys and ABC map its function onto, and writes their tables into `build/compare/report.md` (see `doc/comparison.md`). `signoff run` runs the same benches, and CI prints the tables after the verdict.
 

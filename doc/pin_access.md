@@ -17,7 +17,19 @@ For each pin and orientation the count gives four figures.
 
 `pin_access` runs with `-min_access_points 100`, above the largest set of any pin in the block, so that it goes through every kind of point. The measurement fails if a pin reaches 100 points, since the set could then be cut short. OpenROAD keeps each orientation's points apart in its database but gives no Tcl or Python call for that grouping, so the script runs each orientation alone, with the instances of the other orientation dropped from the database in memory. Each row of the block holds one orientation, so each instance kept still has its row neighbours.
 
-signoff runs the count as the bench `pins` of `signoff/ling.toml`. The locked spec row `pin_access` holds the least on-grid count over all our pins and both orientations to at least two, and the stretch row `pin_access_goal` holds the least number of Metal2 tracks to two. The bench prints every pin's figures and lists the pins below two, which CI prints too. `build/pin_access/report.md` holds the full table, and `make pins` runs the same count by hand.
+## The result and the bench
+
+`make block` makes the count once, after it has checked the routed block, with `python -m flow.pin_access measure`. It writes the figures of every pin of ours and of the kit cells beside them into `build/pin_access/result.txt`, keyed by the SHA-256 digest of `6_final.odb`, and the full table into `build/pin_access/report.md`.
+
+| Record | Fields |
+|---|---|
+| `digest` | the SHA-256 digest of the database counted, in hex |
+| `pin` | `library` or `kit`, cell, orientation, pin, on-grid points, x on a Metal2 track, Metal2 tracks, on-grid in the default run |
+| `end` | the number of `pin` records |
+
+signoff's bench `pins` of `signoff/ling.toml` runs `python -m flow.pin_access check`, which starts no OpenROAD. It reads the result, checks that its digest is that of the routed database now on disk, checks the pins against the ports of the netlist that signoff hands it, and prints every pin's figures and the pins below two, which CI prints too. The locked spec row `pin_access` holds the least on-grid count over all our pins and both orientations to at least two, and the stretch row `pin_access_goal` holds the least number of Metal2 tracks to two. A missing result, a line it cannot read, a missing record or a digest of another database fails the bench. `make pins` counts again and prints the bench's figures.
+
+The bench used to run the count itself. signoff ran it once for each corner although the bench declares `no_corners`, at both corners in one `signoff run` of commit 6b93022, for 169 s and 263 s. In a `signoff sim` of the bench on the tree of this change the two corners' command logs started 2 ms apart, so signoff runs them at the same time. The bench now only reads, so two runs of it at once are safe.
 
 ## Results
 

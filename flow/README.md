@@ -27,7 +27,7 @@ With the four cells of release 2 the block has 60 logic instances (8 ling, 25 bu
 
     make block
 
-`make block` needs the drawn GDS in `build/gds/` (from `make cells`) and the fresh LEF and typical Liberty in `build/lef/` and `build/lib/` (from `make views`). It empties `build/block/`, runs the writer, then the flow with `WORK_HOME=build/block`, and last checks the routed DEF against the plan: each planned instance where planned and fixed, and each cell in an R0 and an MX row with a logic kit cell abutting both sides. The flow's log is `build/block/flow.log`. `make` builds the block before it runs `signoff`.
+`make block` needs the drawn GDS in `build/gds/` (from `make cells`) and the fresh LEF and typical Liberty in `build/lef/` and `build/lib/` (from `make views`). It empties `build/block/`, runs the writer, then the flow with `WORK_HOME=build/block`, and last checks the routed DEF against the plan: each planned instance where planned and fixed, and each cell in an R0 and an MX row with a logic kit cell abutting both sides. It then counts the pin access of the routed block into `build/pin_access/` for signoff's bench `pins` (`doc/pin_access.md`). The flow's log is `build/block/flow.log`. `make` builds the block before it runs `signoff`.
 
 | File | Contents |
 |---|---|
@@ -37,7 +37,7 @@ With the four cells of release 2 the block has 60 logic instances (8 ling, 25 bu
 | `dont_touch.tcl` | the `PRE_FLOORPLAN_TCL` hook, which connects the supplies and sets every instance and net dont_touch |
 | `place.tcl` | the `POST_FLOORPLAN_TCL` hook, which locks the planned instances |
 | `test_block.py` | the netlist writer and the check of the routed block |
-| `pin_access.tcl`, `pin_access.py` | the pin-access measurement on the routed block, signoff's bench `pins` |
+| `pin_access.tcl`, `pin_access.py` | the pin-access measurement on the routed block, and the check that signoff's bench `pins` runs on its result |
 
 The writer also puts `test_block.v`, `placement.tcl` and `test_block.mk` (the cell list, die and core) into `build/block/`. The results are in `build/block/results/ihp-sg13g2/ling_test_block/base/`, and signoff reads `6_final.odb` and `6_final.gds` from there.
 
