@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a review of the generator change followed the first part of release step 3. A third set of cases came from our reading of the plan and the specification. Each table holds the findings, what was done about them and the test or run that covers each. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
+A design review of the plan came before any design work, a review of the generator change followed the first part of release step 3, and a review of the budget change followed the whole of it. A fourth set of cases came from our reading of the plan and the specification. Each table holds the findings, what was done about them and the test or run that covers each. A finding whose test belongs to a later release keeps a row in ``signoff/pending`` until that test exists.
 
 Review of the plan
 ------------------
@@ -25,8 +25,8 @@ Review of the plan
    * - 2
      - Characterisation of 19 cells at 25 points and 2 corners, with a search over up to 240 side states, comes to about 36 minutes on 2 cores and CI to about 77.
      - high
-     - Side states are chosen from the networks (three candidates at most), and one ngspice process runs all 25 points of one side state, with every output of the cell in one transient. The limit is 20 minutes on 2 cores.
-     - The 2-core time of the four central cells and its projection to the plan's 23 cells, in ``doc/characterisation.md``. The projection misses the limit, so row ``measure:characterisation-time`` stays.
+     - One ngspice process runs all 25 points of one side state, with every output of the cell in one transient. Side states were first chosen from the networks, three candidates at most. Since the budget change every sensitising state is screened once per cell and corner, and the budget is the plan's Budgets table (findings 18 to 22).
+     - The 2-core CI step times of the four central cells and their projection to the plan's 23 cells, in the CI time notes. The projection misses 60 minutes, so row ``measure:ci-time`` stands.
      - 3
    * - 3
      - ``ling_mandf`` with ``A = CI`` and the early ``T_N`` on its slow inputs puts ``D[2]`` at stage 4 and the sums at 7 or 8.
@@ -122,6 +122,52 @@ In the changed plan the generator places and routes every cell from its networks
      - In part. Ten pins were lengthened over two Metal1 tracks where the hand-drawn routing left room. Twelve pins still reach one on-grid point, or none for ``A1``, and stand on a pending row that names them until the generator places the pins.
      - The pending row ``ling:spec:pin_access``, which names every pin below two on-grid points.
      - 3, 4
+
+Review of the budget change
+---------------------------
+
+After release step 3 the characterisation of the four central cells took 10 to 11 minutes of CI on 2 cores and CI as a whole 25 to 29 minutes, so the plan's budget and its characterisation levers were rewritten from measurements. One reviewer who had no part in the change read the requirements and the whole plan and recomputed the budget. The issue "Characterisation, screens and benches at a quarter of today's time per point, and CI measured against the budget" takes these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Release
+   * - 18
+     - Today's four cells take 614 to 678 s of characterisation. Steps set by the truncation error and only the windows that a table uses together halve that, and the library has about six times today's decks, so 31 to 34 minutes. CI as a whole then comes to about 68 minutes.
+     - high
+     - In part. All four levers of the plan are in the characteriser, and operating points go straight to gmin stepping. The budget is measured again with each CI step's time and projected from our own counts of decks, screened states and cells.
+     - The 2-core CI step times and their projection in the CI time notes. Row ``measure:ci-time`` stands while the projection misses 60 minutes.
+     - 3
+   * - 19
+     - A window cut at settling and followed at once by the opposite edge hands that edge a half-charged PMOS stack. On ``ling_h_1`` at the typical corner, 0.0186 ns and 1 fF, such a rise is 6 to 17% faster than one from the settled state.
+     - high
+     - Done. Every edge is a transient of its own from the operating point of the state before it, whatever the length of the window before.
+     - ``test_an_edge_right_after_a_cut_window_would_be_fast`` runs the ``A0`` to ``H_N`` rise both ways and shows the back-to-back edge more than 5% and 2 ps faster. signoff ``arcs``.
+     - 3
+   * - 20
+     - A fixed energy span long enough for the slow corner at 1.0 ns and 0.1 pF keeps every light window running to its end, so the early end saves nothing. A shorter span drops the tail charge of the heavy points.
+     - medium
+     - Done. The energy of a window is the supply charge up to its own settled end, less the leakage over the same time.
+     - ``test_energy_does_not_depend_on_how_long_the_window_runs`` holds one arc's energy within 2% between a window cut at settling and one twice as long. ``test_energy_is_the_charge_to_the_settled_end_less_leakage`` holds the arithmetic to a hand calculation.
+     - 3
+   * - 21
+     - signoff's input vectors grow 4.3 times and its per-cell checks with 23 cells against 4, while the tests took 189 s with four cells against a row of 180 s. The side-state screen grows from 271 to about 1,100 states.
+     - medium
+     - Done for the screen. The characteriser screens every sensitising state once per cell and corner and writes the result, and the side-state tests read it and simulate nothing. The rows of signoff and the tests are set again from per-cell rates at release 5.
+     - ``tests/test_side_states.py`` on the screen file, and the CI step times against the budget in the CI time notes.
+     - 3, 5
+   * - 22
+     - The comparison screens 1,097 states against 271, and the best measured settings leave about 380 s. The flow builds the test block, ``ling_add32`` and three ``kit_add32`` runs, each no smaller than the test block's 76 s.
+     - medium
+     - In part. The comparison screens every state of both sides at the typical corner only and runs only the slowest states at the slow corner and at 20 fF. The bench ``pins`` reads a count made once per routed block. The flow row waits for the adder.
+     - The CI step times against the budget in the CI time notes. Rows ``block:ling_add32`` and ``block:kit_add32``.
+     - 3, 6
 
 Cases from the plan and the specification
 -----------------------------------------

@@ -1,6 +1,7 @@
 """ngspice runs on the netlists that signoff extracts: timing, energy, pin
 capacitance and leakage of every arc at every corner."""
 
+import json
 import os
 import re
 import subprocess
@@ -61,18 +62,20 @@ CAPACITANCE_POINT = (1, 0)
 DELAY_THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-# Largest time step: a tenth of the input ramp, and less at light loads,
-# whose edges are short, within these bounds. Against a 1 ps step over the 25
-# points of ling_pg_1 (A, typical) and ling_sumsel_1 (E, slow), delays were
-# within 1.1 ps and slews within 1.6 ps.
-STEP_NS = (0.004, 0.05)
-STEP_NS_PER_PF = 0.4
+# Let the truncation error set the time steps. ngspice's default chgtol is
+# above the charge swing of a 1 fF node, so with it every step sat at the
+# bound and the error control never acted. Go straight to gmin stepping for
+# the operating point: the direct Newton runs of our deep stacks spent their
+# 100 iterations and failed, and the operating points came out the same.
+OPTIONS = "chgtol=1e-17 trtol=1 noopiter"
+STEP_NS = 0.03                                   # largest time step
 LEAD_NS = 0.05
 
-# Each window is given this long to settle after its ramp, and twice as long
-# again where an output has not settled, SETTLE_TRIES times at most.
-SETTLE_NS = 0.6
-SETTLE_NS_PER_PF = 50.0
+# A window ends at the first time step where every output is within SETTLED
+# of its rail and the input ramp is over. Its length is only a bound, twice as
+# long again where an output has not settled, SETTLE_TRIES times at most.
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 100.0
 SETTLE_TRIES = 4
 SETTLED = 0.02                                   # share of the swing
 
@@ -171,7 +174,8 @@ class Job:
     slew: float                     # ns
     load: float                     # pF
     settle: float = 0.0
-    gates: float = 0.0              # pF of fanout gates besides the capacitor, for step and settle only
+    gates: float = 0.0              # pF of fanout gates besides the capacitor, for the window only
+    windows: str = "rf"             # r: the pin rises, f: it falls
 
     @property
     def ramp(self):
@@ -182,8 +186,7 @@ class Job:
         return self.ramp, LEAD_NS, LEAD_NS + self.ramp + self.settle
 
     def step(self):
-        load = self.load + self.gates
-        return min(STEP_NS[1], max(STEP_NS[0], min(self.ramp / 10, STEP_NS[0] + STEP_NS_PER_PF * load)))
+        return STEP_NS
 
 
 @dataclass
@@ -192,8 +195,9 @@ class Result:
     levels: dict                    # window -> output -> level after it
     delays: dict = field(default_factory=dict)      # (output, window) -> s
     slews: dict = field(default_factory=dict)
-    energy: dict = field(default_factory=dict)      # window -> J from VDD
+    energy: dict = field(default_factory=dict)      # window -> J from VDD up to the settled end, less leakage
     charges: dict = field(default_factory=dict)     # (input, window) -> C delivered by its source
+    settled: dict = field(default_factory=dict)     # window -> s from the edge's start to the settled end
 
 
 def initial_settle(load):
@@ -234,29 +238,28 @@ class Bench:
         values = arc_rules.complete(self.cell, {**dict(state), self.pin: level})
         return {output: logic.evaluate(self.cell.trees[output], values) for output in self.outputs}
 
-    def deck(self, jobs):
+    def circuit(self):
+        """The deck up to its control section: models, supplies, sources, the cell and its loads."""
         vdd = self.corner.vdd
         lines = [f"* {self.cell.name} {self.pin} at {self.corner.name}"]
         lines += self.models or corner_lines(self.corner, self.kit)
-        lines += [f'.include "{self.netlist.resolve()}"', ""]
+        lines += [f".options {OPTIONS}", f'.include "{self.netlist.resolve()}"', ""]
 
-        # supplies and sources
+        # supplies and sources, one for each input, so that the jobs of every related pin share the circuit
         lines += [f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
-        lines += [f"vin{index} {name} 0 pwl(0 0 1n 0)" for index, name in enumerate(self.moved)]
-        lines += [f"vside{index} {name} 0 0" for index, name in enumerate(self.side)]
+        lines += [f"{self.source(name)} {name} 0 pwl(0 0 1n 0)" for name in self.cell.inputs]
 
         # device and loads
         lines.append(f"xcell {' '.join(self.ports)} {self.cell.name}")
         lines += [f"cload{index} {name} 0 1f" for index, name in enumerate(self.outputs)]
         lines += self._fanout_lines()
-        lines += ["", ".control"]
+        return lines
 
-        names = []
-        for number, job in enumerate(jobs):
-            names.append([])
-            lines += self._job_lines(number, job, names[-1])
-        lines += [".endc", ".end"]
-        return "\n".join(lines) + "\n", names
+    def source(self, name):
+        return f"vin{self.cell.inputs.index(name)}"
+
+    def deck(self, jobs):
+        return joint_deck([(self, job) for job in jobs])
 
     def _fanout_lines(self):
         if not self.fanout:
@@ -269,6 +272,16 @@ class Bench:
                 lines.append(f"xload{index}_{copy} {' '.join(ports)} {self.fanout.cell}")
         return lines
 
+    def stop_line(self, state, level):
+        """A breakpoint for the first time step where the moved inputs and every output sit at their new rails."""
+        vdd = self.corner.vdd
+        values = arc_rules.complete(self.cell, {**dict(state), self.pin: level})
+        targets = [(name, values[name]) for name in self.moved]
+        targets += list(self.levels(state, level).items())
+        conditions = [f"when v({name}) > {(1 - SETTLED) * vdd:.6g}" if high else f"when v({name}) < {SETTLED * vdd:.6g}"
+                      for name, high in targets]
+        return "stop " + " ".join(conditions)
+
     def _job_lines(self, number, job, names):
         vdd = self.corner.vdd
         ramp, start, stop = job.times()
@@ -278,28 +291,37 @@ class Bench:
             names.append(name)
             lines.append(f"meas tran {name} {text}")
 
-        # Each edge starts from the operating point of the state before it,
-        # as a settled input would leave the cell. Back to back, the second
-        # edge found floating inner nodes still moving.
-        for window, level in (("r", 0), ("f", 1)):
-            state = arc_rules.complete(self.cell, {**dict(job.state), self.pin: level})
-            for index, name in enumerate(self.side):
-                lines.append(f"alter vside{index} dc = {vdd if state[name] else 0}")
-            for index, name in enumerate(self.moved):
+        def show(name, expression):
+            names.append(name)
+            lines.extend([f"let {name} = {expression}", f"print {name}"])
+
+        # Each edge is a transient of its own from the operating point of the
+        # state before it. After a window cut at settling, the inner nodes of a
+        # deep stack are still moving, and the next edge would be fast.
+        for window in job.windows:
+            level = 1 if window == "r" else 0
+            state = arc_rules.complete(self.cell, {**dict(job.state), self.pin: 1 - level})
+            for name in self.side:
+                held = vdd if state[name] else 0
+                lines.append(f"alter @{self.source(name)}[pwl] = [ 0 {held} {stop + LEAD_NS:.6g}n {held} ]")
+            for name in self.moved:
                 low = vdd if state[name] else 0
                 high = vdd - low
-                lines.append(f"alter @vin{index}[pwl] = [ 0 {low} {start:.6g}n {low} {start + ramp:.6g}n {high} "
-                             f"{stop + LEAD_NS:.6g}n {high} ]")
+                lines.append(f"alter @{self.source(name)}[pwl] = [ 0 {low} {start:.6g}n {low} {start + ramp:.6g}n "
+                             f"{high} {stop + LEAD_NS:.6g}n {high} ]")
             for index in range(len(self.outputs)):
                 lines.append(f"alter cload{index} = {job.load:.6g}p")
-            lines.append(f"tran {job.step():.6g}n {stop + LEAD_NS:.6g}n")
+            lines.append(self.stop_line(job.state, level))
+            lines.append(f"tran {job.step():.6g}n {stop + LEAD_NS:.6g}n 0 {job.step():.6g}n")
 
-            before, after = self.levels(job.state, level), self.levels(job.state, 1 - level)
+            before, after = self.levels(job.state, 1 - level), self.levels(job.state, level)
             moving = "rise" if window == "r" else "fall"
+            settles = [f"{start + ramp:.6g}n"]
+            lines.append("let last = length(time) - 1")
             for index, output in enumerate(self.outputs):
                 node = f"v({output})"
                 measure(f"b{number}_{index}{window}", f"find {node} at={start:.6g}n")
-                measure(f"a{number}_{index}{window}", f"find {node} at={stop:.6g}n")
+                show(f"a{number}_{index}{window}", f"{node}[last]")
                 if before[output] == after[output]:
                     continue
                 edge = "rise" if after[output] else "fall"
@@ -309,10 +331,19 @@ class Bench:
                         f"targ {node} val={DELAY_THRESHOLD * vdd:.6g} {edge}=1")
                 measure(f"s{number}_{index}{window}",
                         f"trig {node} val={low * vdd:.6g} {edge}=1 targ {node} val={high * vdd:.6g} {edge}=1")
-            measure(f"e{number}{window}", f"integ i(vdd) from={start:.6g}n to={stop:.6g}n")
-            for index in range(len(self.moved)):
-                measure(f"q{number}_{index}{window}", f"integ i(vin{index}) from={start:.6g}n to={stop:.6g}n")
-            lines.append("destroy all")
+                settled_level = 1 - SETTLED if edge == "rise" else SETTLED
+                measure(f"t{number}_{index}{window}", f"when {node}={settled_level * vdd:.6g} {edge}=1")
+                settles.append(f"t{number}_{index}{window}")
+
+            # energy and charge up to the settled end, so that they do not
+            # depend on how long the window runs after it
+            lines += [f"compose settles values {' '.join(settles)}", "let settled = vecmax(settles)"]
+            show(f"z{number}{window}", f"settled - {start:.6g}n")
+            measure(f"l{number}{window}", "find i(vdd) at=0")
+            measure(f"e{number}{window}", f"integ i(vdd) from={start:.6g}n to=$&settled")
+            for index, name in enumerate(self.moved):
+                measure(f"q{number}_{index}{window}", f"integ i({self.source(name)}) from={start:.6g}n to=$&settled")
+            lines += ["delete all", "destroy all"]
         return lines
 
     def result(self, number, job, text, names):
@@ -323,33 +354,42 @@ class Bench:
         """
         vdd = self.corner.vdd
         values = parse_measures(text, [name for name in names if name[0] in "ab"])
-        before, after = self.levels(job.state, 0), self.levels(job.state, 1)
-        for window, start, level in (("r", before, 0), ("f", after, 1)):
+        for window in job.windows:
+            level = 1 if window == "r" else 0
+            start = self.levels(job.state, 1 - level)
             for index, output in enumerate(self.outputs):
                 measured = values[f"b{number}_{index}{window}"]
                 if abs(measured - start[output] * vdd) > SETTLED * vdd:
                     raise MeasurementError(
-                        f"{self.cell.name} {output} starts at {measured:.3g} V with {self._text(job.state, level)}, "
+                        f"{self.cell.name} {output} starts at {measured:.3g} V with {self._text(job.state, 1 - level)}, "
                         f"where its function gives {start[output]}")
-        for window, end in (("r", after), ("f", before)):
+        for window in job.windows:
+            end = self.levels(job.state, 1 if window == "r" else 0)
             for index, output in enumerate(self.outputs):
                 if abs(values[f"a{number}_{index}{window}"] - end[output] * vdd) > SETTLED * vdd:
                     return None
         values = parse_measures(text, names)
+        before, after = self.levels(job.state, 0), self.levels(job.state, 1)
         result = Result(levels={"r": after, "f": before})
         for index, output in enumerate(self.outputs):
             if before[output] == after[output]:
                 continue
-            for window in "rf":
+            for window in job.windows:
                 delay, slew = values[f"d{number}_{index}{window}"], values[f"s{number}_{index}{window}"]
                 if not 0 < delay < 1e-7 or not 0 < slew < 1e-7:
                     raise MeasurementError(f"{self.cell.name} {self.pin} to {output}: delay {delay:g} s or "
                                            f"slew {slew:g} s is not plausible")
                 result.delays[output, window] = delay
                 result.slews[output, window] = slew
-        for window in "rf":
-            # the source delivers current out of its positive node, so its current is negative
-            result.energy[window] = -values[f"e{number}{window}"] * vdd
+        for window in job.windows:
+            settled = values[f"z{number}{window}"]
+            if not 0 < settled < 1e-6:
+                raise MeasurementError(f"{self.cell.name} {self.pin}: settling time {settled:g} s is not plausible")
+            result.settled[window] = settled
+
+            # the sources deliver current out of their positive nodes, so their currents are negative
+            leaking = values[f"l{number}{window}"] * settled
+            result.energy[window] = -(values[f"e{number}{window}"] - leaking) * vdd
             for index, name in enumerate(self.moved):
                 result.charges[name, window] = -values[f"q{number}_{index}{window}"]
         return result
@@ -358,27 +398,48 @@ class Bench:
         return " ".join(f"{name}={value}" for name, value in list(state) + [(self.pin, level)])
 
     def run(self, jobs, folder):
-        jobs = [Job(job.state, job.slew, job.load, job.settle or initial_settle(job.load + job.gates), job.gates)
-                for job in jobs]
-        results = [None] * len(jobs)
-        waiting = list(range(len(jobs)))
-        for attempt in range(SETTLE_TRIES):
-            batch = [jobs[index] for index in waiting]
-            deck, names = self.deck(batch)
-            text = run_ngspice(deck, Path(folder) / f"try{attempt}", self.kit)
-            still = []
-            for number, index in enumerate(waiting):
-                results[index] = self.result(number, jobs[index], text, names[number])
-                if results[index] is None:
-                    jobs[index].settle *= 2
-                    still.append(index)
-            waiting = still
-            if not waiting:
-                return results
-        job = jobs[waiting[0]]
-        raise MeasurementError(f"{self.cell.name} {self.pin}: an output has not settled after {SETTLE_TRIES} tries, "
-                               f"at slew {job.slew:g} ns, load {job.load:g} pF, "
-                               f"with {self._text(job.state, 0)}")
+        return run_jobs([(self, job) for job in jobs], folder)
+
+
+def joint_deck(pairs):
+    """One deck for (bench, job) pairs of one cell and corner, whatever their related pins."""
+    def circuit(bench):
+        return bench.cell.name, bench.corner, bench.netlist, bench.fanout, bench.models, bench.kit
+
+    first = pairs[0][0]
+    if any(circuit(bench) != circuit(first) for bench, _ in pairs):
+        raise MeasurementError("one deck holds the jobs of one cell, corner, netlist, load and model set")
+    lines = first.circuit() + ["", ".control"]
+    names = []
+    for number, (bench, job) in enumerate(pairs):
+        names.append([])
+        lines += bench._job_lines(number, job, names[-1])
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def run_jobs(pairs, folder):
+    """The Result of each (bench, job) pair, from one ngspice process and its reruns."""
+    pairs = [(bench, Job(job.state, job.slew, job.load, job.settle or initial_settle(job.load + job.gates),
+                         job.gates, job.windows)) for bench, job in pairs]
+    results = [None] * len(pairs)
+    waiting = list(range(len(pairs)))
+    for attempt in range(SETTLE_TRIES):
+        deck, names = joint_deck([pairs[index] for index in waiting])
+        text = run_ngspice(deck, Path(folder) / f"try{attempt}", pairs[0][0].kit)
+        still = []
+        for number, index in enumerate(waiting):
+            bench, job = pairs[index]
+            results[index] = bench.result(number, job, text, names[number])
+            if results[index] is None:
+                job.settle *= 2
+                still.append(index)
+        waiting = still
+        if not waiting:
+            return results
+    bench, job = pairs[waiting[0]]
+    raise MeasurementError(f"{bench.cell.name} {bench.pin}: an output has not settled after {SETTLE_TRIES} tries, "
+                           f"at slew {job.slew:g} ns, load {job.load:g} pF, with {bench._text(job.state, 0)}")
 
 
 def leakage_deck(cell, corner, netlist, states, kit=KIT, models=None):
@@ -386,7 +447,7 @@ def leakage_deck(cell, corner, netlist, states, kit=KIT, models=None):
     vdd = corner.vdd
     lines = [f"* {cell.name} leakage at {corner.name}"]
     lines += models or corner_lines(corner, kit)
-    lines += [f'.include "{Path(netlist).resolve()}"', "", f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    lines += [f".options {OPTIONS}", f'.include "{Path(netlist).resolve()}"', "", f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
     lines += [f"vpin{index} {name} 0 0" for index, name in enumerate(cell.inputs)]
     lines += [f"xcell {' '.join(ports)} {cell.name}", "", ".control"]
     names = []
@@ -452,6 +513,76 @@ def _window(arc, edge):
     return "r" if rising_output == positive else "f"
 
 
+# The screen: every sensitising state of each unate arc of several states,
+# at one grid point. The characteriser takes the slowest, and the side-state
+# test reads the same file.
+SCREEN_FILE = "screen.json"
+
+
+def write_screen(path, plans, screened):
+    rows = []
+    for (name, corner_name), results in sorted(screened.items()):
+        _, _, found = plans[name, corner_name]
+        for arc in found:
+            if len(arc.states) == 1:
+                continue
+            for state in arc.states:
+                for (output, window), delay in sorted(results[arc.pin, state].delays.items()):
+                    if output == arc.output:
+                        rows.append({"cell": name, "corner": corner_name, "arc": arc.name, "window": window,
+                                     "state": arc_rules.when_text(state), "delay": delay})
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    document = {"slew": SLEWS[SCREEN_POINT[0]], "load": LOADS[SCREEN_POINT[1]], "rows": rows}
+    path.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def read_screen(path):
+    """(cell, corner, arc name, window) -> {when text: delay in s}, from the characteriser's screen file."""
+    try:
+        document = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasurementError(f"{path} is missing; run make views first") from error
+    except ValueError as error:
+        raise MeasurementError(f"{path} is not readable JSON: {error}") from error
+    if not isinstance(document, dict) or document.get("slew") != SLEWS[SCREEN_POINT[0]] \
+            or document.get("load") != LOADS[SCREEN_POINT[1]] or not isinstance(document.get("rows"), list):
+        raise MeasurementError(f"{path} is not a screen at the point ({SLEWS[SCREEN_POINT[0]]} ns, "
+                               f"{LOADS[SCREEN_POINT[1]]} pF)")
+    found = {}
+    for row in document["rows"]:
+        try:
+            key = (row["cell"], row["corner"], row["arc"], row["window"])
+            delay = float(row["delay"])
+            state = row["state"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"{path}: cannot read the row {row!r}") from error
+        if row["window"] not in ("r", "f") or not 0 < delay < 1e-7:
+            raise MeasurementError(f"{path}: the row {row!r} has no window or no plausible delay")
+        found.setdefault(key, {})[state] = delay
+    if not found:
+        raise MeasurementError(f"{path} holds no screened state")
+    return found
+
+
+def choose(plan, screened):
+    """The slowest screened state of each unate arc and edge, and the windows that each state's tables use.
+
+    Returns (arc name, edge) -> state, and (pin, state) -> set of windows.
+    """
+    _, _, found = plan
+    chosen, runs = {}, {}
+    for arc in found:
+        for edge in ("rise", "fall"):
+            window = _window(arc, edge)
+            state = arc.states[0]
+            if len(arc.states) > 1:
+                state = slowest({state: screened[arc.pin, state].delays[arc.output, window] for state in arc.states})
+            chosen[arc.name, edge] = state
+            runs.setdefault((arc.pin, state), set()).add(window)
+    return chosen, runs
+
+
 class Characteriser:
     def __init__(self, cells, corner_names, extracted, work, workers=2, kit=KIT):
         self.cells = cells
@@ -464,91 +595,83 @@ class Characteriser:
             raise MeasurementError(f"{path} is missing; run signoff extract first")
         return path
 
-    def _map(self, function, tasks):
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(function, tasks))
-
     def _bench(self, cell, corner, pin):
         return Bench(cell, corner, self.netlist(cell), pin, self.kit)
 
     def _folder(self, cell, corner, *parts):
         return self.work.joinpath(corner.name, cell.name, *parts)
 
+    def _map(self, function, tasks):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(function, tasks))
+
     def run(self):
         for cell in self.cells:
             self.netlist(cell)
         plans = {(cell.name, corner.name): (cell, corner, arc_rules.arcs(cell))
                  for cell in self.cells for corner in self.corners}
-        screened = dict(self._map(self._screen, self._screens(plans)))
 
-        # the slowest candidate of each unate arc and edge, and a full table run for each state chosen
-        chosen, runs = {}, {}
-        for key, (cell, corner, found) in plans.items():
-            for arc in found:
-                for edge in ("rise", "fall"):
-                    window = _window(arc, edge)
-                    state = arc.states[0]
-                    if len(arc.states) > 1:
-                        tried = screened[key + (arc.pin,)]
-                        level = 1 if window == "r" else 0
-                        delays = {candidate: tried[candidate].delays[arc.output, window]
-                                  for candidate in arc_rules.candidates(cell, arc, level)}
-                        state = slowest(delays)
-                    chosen[key + (arc.name, edge)] = state
-                    states = runs.setdefault((key, arc.pin), [])
-                    if state not in states:
-                        states.append(state)
+        # One ngspice process for each pin's screen and for each table state.
+        # Larger decks saved the process starts but ran slower, so the
+        # characterisation took longer on 2 cores.
+        screened = {}
+        for key, pin, results in self._map(self._screen, self._screens(plans)):
+            screened.setdefault(key, {}).update({(pin, state): result for state, result in results.items()})
+        write_screen(self.work / SCREEN_FILE, plans, screened)
 
-        work = [("table", plans[key], pin, state) for (key, pin), states in runs.items() for state in states]
-        work += [("leakage", plan, None, None) for plan in plans.values()]
-        done = self._map(self._table_or_leakage, work)
-        tables = {key: value for kind, key, value in done if kind == "table"}
-        leaks = {key: value for kind, key, value in done if kind == "leakage"}
+        chosen, work = {}, []
+        for key, plan in plans.items():
+            chosen[key], runs = choose(plan, screened.get(key, {}))
+            work += [(plan, pin, state, "".join(sorted(windows, reverse=True)))
+                     for (pin, state), windows in runs.items()]
+        tables = {}
+        for key, pin, state, results in self._map(self._table, work):
+            tables.setdefault(key, {})[pin, state] = results
+        leaks = dict(self._map(self._leakage, list(plans.items())))
 
         figures = {}
         for key, (cell, corner, found) in plans.items():
-            entries = [self._arc_tables(cell, corner, arc, chosen, tables) for arc in found]
-            figures[key] = CellFigures(cell, corner, entries, self._capacitance(cell, corner, tables),
-                                       leaks[key])
+            entries = [self._arc_tables(cell, corner, arc, chosen[key], tables[key]) for arc in found]
+            figures[key] = CellFigures(cell, corner, entries, self._capacitance(cell, corner, tables[key]), leaks[key])
         return figures
 
     def _screens(self, plans):
-        """(cell, corner, pin, candidate states) for each pin with a unate arc of several states."""
+        """(plan, pin, every sensitising state) for each pin with a unate arc of several states."""
         tasks = []
-        for cell, corner, found in plans.values():
+        for plan in plans.values():
+            cell, _, found = plan
             for pin in arc_rules.drivers(cell):
                 states = []
                 for arc in found:
-                    if arc.pin != pin or len(arc.states) == 1:
-                        continue
-                    for level in (1, 0):
-                        states += [state for state in arc_rules.candidates(cell, arc, level) if state not in states]
+                    if arc.pin == pin and len(arc.states) > 1:
+                        states += [state for state in arc.states if state not in states]
                 if states:
-                    tasks.append((cell, corner, pin, states))
+                    tasks.append((plan, pin, states))
         return tasks
 
     def _screen(self, task):
-        cell, corner, pin, states = task
+        (cell, corner, _), pin, states = task
         jobs = [grid_job(state, SCREEN_POINT) for state in states]
         results = self._bench(cell, corner, pin).run(jobs, self._folder(cell, corner, "screen", pin))
-        return (cell.name, corner.name, pin), dict(zip(states, results))
+        return (cell.name, corner.name), pin, dict(zip(states, results))
 
-    def _table_or_leakage(self, task):
-        kind, (cell, corner, _), pin, state = task
-        if kind == "leakage":
-            found = leakage(cell, corner, self.netlist(cell), self._folder(cell, corner, "leakage"), self.kit)
-            return kind, (cell.name, corner.name), found
-        jobs = [grid_job(state, point) for point in _grid()]
+    def _table(self, task):
+        (cell, corner, _), pin, state, windows = task
+        jobs = [Job(state, SLEWS[row], LOADS[column], windows=windows) for row, column in _grid()]
         label = "".join(str(level) for _, level in state) or "alone"
         results = self._bench(cell, corner, pin).run(jobs, self._folder(cell, corner, pin, label))
-        return kind, (cell.name, corner.name, pin, state), dict(zip(_grid(), results))
+        return (cell.name, corner.name), pin, state, dict(zip(_grid(), results))
+
+    def _leakage(self, item):
+        key, (cell, corner, _) = item
+        return key, leakage(cell, corner, self.netlist(cell), self._folder(cell, corner, "leakage"), self.kit)
 
     def _arc_tables(self, cell, corner, arc, chosen, tables):
         entry = ArcTables(arc, {}, {}, {})
         for edge in ("rise", "fall"):
-            state = chosen[cell.name, corner.name, arc.name, edge]
+            state = chosen[arc.name, edge]
             window = _window(arc, edge)
-            results = tables[cell.name, corner.name, arc.pin, state]
+            results = tables[arc.pin, state]
             entry.delay[edge] = [[results[row, column].delays[arc.output, window] for column in range(len(LOADS))]
                                  for row in range(len(SLEWS))]
             entry.transition[edge] = [[results[row, column].slews[arc.output, window] for column in range(len(LOADS))]
@@ -560,15 +683,15 @@ class Characteriser:
     def _capacitance(self, cell, corner, tables):
         followers = arc_rules.pairs(cell)
         charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
-        for (name, corner_name, pin, _), results in sorted(tables.items(), key=lambda item: repr(item[0])):
-            if (name, corner_name) != (cell.name, corner.name):
-                continue
+        for (pin, _), results in sorted(tables.items(), key=lambda item: repr(item[0])):
             result = results[CAPACITANCE_POINT]
             for moved in [pin] + [follower for follower, leader in followers.items() if leader == pin]:
                 rises_in = "r" if moved == pin else "f"
                 falls_in = "f" if moved == pin else "r"
-                charges[moved]["rise"].append(result.charges[moved, rises_in])
-                charges[moved]["fall"].append(-result.charges[moved, falls_in])
+                if (moved, rises_in) in result.charges:
+                    charges[moved]["rise"].append(result.charges[moved, rises_in])
+                if (moved, falls_in) in result.charges:
+                    charges[moved]["fall"].append(-result.charges[moved, falls_in])
         capacitance = {}
         for pin, found in charges.items():
             if not found["rise"] or not found["fall"]:

@@ -2,20 +2,24 @@
 and in one bench form for both sides."""
 
 import argparse
+import fcntl
+import hashlib
 import json
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import arcs as arc_rules
-from . import logic
+from . import characterise, logic
 from .checks import LEF_MACRO, LEF_SIZE
-from .characterise import (CORNERS, Bench, Fanout, Job, MeasurementError, corner_lines, leakage,
-                           subcircuit_ports)
+from .characterise import (CORNERS, Bench, Fanout, Job, MeasurementError, Result, corner_lines, leakage,
+                           run_jobs, subcircuit_ports)
 from .kit import KitError, stdcell_folder
 from .library import CELLS, cell as load_cell
 from .network import DescriptionError
@@ -262,41 +266,75 @@ class Runs:
     arcs: dict                      # (pin, output, window) -> (delay, state), the slowest state
 
 
-def run_load(side, corner, folder, load_name, chosen=None):
-    """Every sensitising state of each driven pin, or only the chosen states of each pin."""
+def load_jobs(cell, load_name, chosen=None):
+    """pin -> jobs at one load: every sensitising state, or only the chosen states in their windows."""
+    load, gates = (0.0, FANOUT_GATES) if load_name == "fanout" else (CAPACITOR, 0.0)
+    work = {}
+    for pin in arc_rules.drivers(cell):
+        every = jobs(cell, pin, load, gates)
+        if chosen is None:
+            work[pin] = every
+            continue
+        windows = chosen.get(pin, {})
+        work[pin] = [replace(job, windows="".join(sorted(windows[job.state], reverse=True)))
+                     for job in every if job.state in windows]
+    return work
+
+
+def simulate(side, corner, folder, load_name, work):
+    """(pin, state, result) for each job of each pin, all in one deck."""
     fanout = side.fanout if load_name == "fanout" else None
-    load, gates = (0.0, FANOUT_GATES) if fanout else (CAPACITOR, 0.0)
-    runs = Runs({}, {}, {}, {}, {})
-    for pin in arc_rules.drivers(side.cell):
-        work = jobs(side.cell, pin, load, gates)
-        if chosen is not None:
-            work = [job for job in work if job.state in chosen[pin]]
+    pairs = []
+    for pin, pin_jobs in work.items():
         bench = Bench(side.cell, corner, side.netlist, pin, models=side.models, fanout=fanout)
-        for job, result in zip(work, bench.run(work, Path(folder, load_name, pin))):
-            for (output, window), delay in result.delays.items():
-                runs.delays.setdefault(output, []).append(delay)
-                runs.transitions.setdefault(output, []).append(result.slews[output, window])
-                runs.energies.setdefault(output, []).append(result.energy[window])
-                if delay > runs.arcs.get((pin, output, window), (0.0, None))[0]:
-                    runs.arcs[pin, output, window] = (delay, job.state)
-            for (moved, _), charge in result.charges.items():
-                runs.charges.setdefault(moved, []).append(abs(charge) / corner.vdd)
+        pairs += [(bench, job) for job in pin_jobs]
+    if not pairs:
+        return []
+    results = run_jobs(pairs, Path(folder, load_name))
+    return [(bench.pin, job.state, result) for (bench, job), result in zip(pairs, results)]
+
+
+def gather(done, vdd):
+    runs = Runs({}, {}, {}, {}, {})
+    for pin, state, result in done:
+        for (output, window), delay in result.delays.items():
+            runs.delays.setdefault(output, []).append(delay)
+            runs.transitions.setdefault(output, []).append(result.slews[output, window])
+            runs.energies.setdefault(output, []).append(result.energy[window])
+            if delay > runs.arcs.get((pin, output, window), (0.0, None))[0]:
+                runs.arcs[pin, output, window] = (delay, state)
+        for (moved, _), charge in result.charges.items():
+            runs.charges.setdefault(moved, []).append(abs(charge) / vdd)
     return runs
 
 
-def measure(side, corner, folder):
+def slowest_states(runs):
+    """pin -> state -> the windows in which it was the slowest state of some arc."""
+    chosen = {}
+    for (pin, _, window), (_, state) in runs.arcs.items():
+        chosen.setdefault(pin, {}).setdefault(state, set()).add(window)
+    return chosen
+
+
+def measure(side, corner, folder, screened):
     """Per output the worst delay and transition at each load and the mean
     energy, per arc the worst delay, per pin the largest capacitance, and the
-    mean leakage over the legal states.
+    mean leakage over every legal state.
 
-    Every sensitising state runs at the fanout load. The capacitor load takes
-    only the states that were slowest there, for each arc and edge, since all
-    of them would nearly double the time of ling_h_1.
+    screened holds every sensitising state at the typical corner and the
+    fanout load. The other runs take only the states that were slowest
+    there, for each arc and window: the capacitor load at every corner, and
+    the fanout load at the other corners, where the energy is then the mean
+    and the capacitance the largest over those states.
     """
+    chosen = slowest_states(gather(screened, CORNERS[SCREEN_CORNER].vdd))
     figures = {"delay": {}, "arc_delay": {}, "transition": {}, "energy": {}, "capacitance": {}}
-    chosen = None
     for load_name in LOADS:
-        runs = run_load(side, corner, folder, load_name, chosen)
+        if load_name == "fanout" and corner.name == SCREEN_CORNER:
+            done = screened
+        else:
+            done = simulate(side, corner, folder, load_name, load_jobs(side.cell, load_name, chosen))
+        runs = gather(done, corner.vdd)
         for output in side.cell.outputs:
             key = f"{output}/{load_name}"
             figures["delay"][key] = worst(runs.delays.get(output), f"delay to {output}")
@@ -310,12 +348,199 @@ def measure(side, corner, folder):
             for pin in side.cell.inputs:
                 if pin in side.connected:
                     figures["capacitance"][pin] = worst(runs.charges.get(pin), f"capacitance of {pin}")
-            chosen = {pin: set() for pin in arc_rules.drivers(side.cell)}
-            for (pin, _, _), (_, state) in runs.arcs.items():
-                chosen[pin].add(state)
     found = leakage(side.cell, corner, side.netlist, Path(folder, "leakage"), models=side.models)
     figures["leakage"] = mean([watts for _, watts in found], "leakage")
     return figures
+
+
+# The screen: every sensitising state of both sides at the typical corner
+# and the fanout load, made once for the benches of both corners. signoff may
+# run those side by side, so the screen comes in parts, one for each side and
+# pin, each read or made under its own file lock.
+
+SCREEN_CORNER = "typ_1p20V_25C"
+SCREENS = RESULTS / "screen"
+SCREEN_FORMAT = 1
+SCREEN_POLL = 0.5                   # s between two tries of a held lock
+SCREEN_POLLS = 7200                 # tries before a held part fails the bench
+
+
+def screen_digest(cell, pair):
+    """SHA-256 of the screen's inputs: both sides' netlists, the typical corner's model lines and the bench settings."""
+    # The characteriser's source stands for the Bench's own settings, so that
+    # any change to its decks makes the screen again.
+    code = hashlib.sha256()
+    for module in (characterise, arc_rules):
+        code.update(Path(module.__file__).read_bytes())
+    inputs = {"format": SCREEN_FORMAT, "cell": cell.name, "corner": SCREEN_CORNER,
+              "netlists": {name: Path(side.netlist).read_text() for name, side in sorted(pair.items())},
+              "models": corner_lines(CORNERS[SCREEN_CORNER]),
+              "settings": {"slew": SLEW, "fanout": [FANOUT_CELL, FANOUT_COUNT, FANOUT_GATES],
+                           "bench": code.hexdigest()}}
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+
+
+@dataclass
+class Screen:
+    runs: dict                      # side name -> [(pin, state, result)]
+    digest: str
+    made: list                      # the parts that this bench made, as "side pin"
+
+
+def screen(cell, pair, folder, maker, store=SCREENS, polls=SCREEN_POLLS):
+    """Both sides' runs of every sensitising state at the typical corner and the fanout load."""
+    digest = screen_digest(cell, pair)
+    work = load_jobs(cell, "fanout")
+    store = Path(store, cell.name)
+    store.mkdir(parents=True, exist_ok=True)
+
+    def take(part, tries):
+        name, pin = part
+        return _screen_part(cell, pair[name], name, pin, work[pin], digest, folder, store, maker, tries)
+
+    # the largest parts first, each made by whichever bench comes to it first
+    parts = sorted(((name, pin) for name in pair for pin in work), key=lambda part: -len(work[part[1]]))
+    found, made, held = {}, [], []
+    for part in parts:
+        done, new = take(part, 1)
+        if done is None:
+            held.append(part)
+            continue
+        found[part] = done
+        if new:
+            made.append(f"{part[0]} {part[1]}")
+
+    # then the parts that the other bench was making
+    for part in held:
+        done, new = take(part, polls)
+        if done is None:
+            raise CompareError(f"{cell.name}: the screen of {part[0]} {part[1]} stayed locked by another bench "
+                               f"for {polls} tries, {SCREEN_POLL} s apart ({_part_path(store, *part)})")
+        found[part] = done
+        if new:
+            made.append(f"{part[0]} {part[1]}")
+    return Screen({name: [row for pin in work for row in found[name, pin]] for name in pair}, digest, made)
+
+
+def _part_path(store, name, pin):
+    return Path(store, f"{name}.{pin}.json")
+
+
+def _screen_part(cell, side, name, pin, pin_jobs, digest, folder, store, maker, polls):
+    """The part's runs and whether this bench made them; no runs where another bench held its lock throughout."""
+    path = _part_path(store, name, pin)
+    with open(path.with_suffix(".lock"), "a") as lock:
+        if not _lock(lock, polls):
+            return None, False
+        done = read_part(path, digest, cell, pin, pin_jobs)
+        if done is not None:
+            return done, False
+        typical = CORNERS[SCREEN_CORNER]
+        side = replace(side, models=corner_lines(typical))
+        done = simulate(side, typical, Path(folder, name, pin), "fanout", {pin: pin_jobs})
+        write_part(path, digest, cell, name, pin, maker, done)
+        return done, True
+
+
+def _lock(handle, polls):
+    for attempt in range(polls):
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return True
+        except BlockingIOError:
+            if attempt + 1 < polls:
+                time.sleep(SCREEN_POLL)
+    return False
+
+
+def write_part(path, digest, cell, name, pin, maker, done):
+    rows = []
+    for _, state, result in done:
+        windows = {}
+        for window in sorted(result.energy):
+            windows[window] = {
+                "delays": {output: delay for (output, moved), delay in result.delays.items() if moved == window},
+                "slews": {output: slew for (output, moved), slew in result.slews.items() if moved == window},
+                "energy": result.energy[window],
+                "charges": {source: charge for (source, moved), charge in result.charges.items() if moved == window}}
+        rows.append({"state": [list(pair) for pair in state], "windows": windows})
+    document = {"format": SCREEN_FORMAT, "digest": digest, "cell": cell.name, "side": name, "pin": pin,
+                "corner": SCREEN_CORNER, "made_by": maker, "rows": rows}
+
+    # a whole file or none, for a bench that reads it after a crash
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(document, indent=1) + "\n")
+    os.replace(temporary, path)
+
+
+def read_part(path, digest, cell, pin, pin_jobs):
+    """The part's runs; none where there is no file or its digest is another's.
+
+    A file that cannot be read whole is an error, not a screen to make again,
+    since nothing here writes one.
+    """
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        return None
+    try:
+        document = json.loads(text)
+    except ValueError as error:
+        raise CompareError(f"the screen {path} is garbled ({error}); delete it to make it again") from error
+    if not isinstance(document, dict) or not isinstance(document.get("digest"), str):
+        raise CompareError(f"the screen {path} has no digest; delete it to make it again")
+    if document["digest"] != digest:
+        return None
+    try:
+        return _part_runs(document, cell, pin, pin_jobs)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CompareError(f"the screen {path} is incomplete or garbled ({error}); "
+                           "delete it to make it again") from error
+
+
+def _part_runs(document, cell, pin, pin_jobs):
+    if document["format"] != SCREEN_FORMAT or document["cell"] != cell.name or document["pin"] != pin:
+        raise ValueError(f"it is not the format {SCREEN_FORMAT} screen of {cell.name} {pin}")
+    moved = [pin] + [follower for follower, leader in arc_rules.pairs(cell).items() if leader == pin]
+    following = {output: {state for state, _ in arc_rules.sensitising(cell, pin, output)} for output in cell.outputs}
+    rows = {}
+    for row in document["rows"]:
+        state = tuple((str(name), int(level)) for name, level in row["state"])
+        if state in rows:
+            raise ValueError(f"the state {arc_rules.when_text(state)} is there twice")
+        rows[state] = row
+    expected = [job.state for job in pin_jobs]
+    if set(rows) != set(expected):
+        missing = [arc_rules.when_text(state) for state in expected if state not in rows]
+        raise ValueError(f"its states differ from the {len(expected)} sensitising states, missing {missing[:3]}")
+
+    done = []
+    for state in expected:
+        outputs = sorted(output for output in cell.outputs if state in following[output])
+        result = Result(levels={})
+        for window in "rf":
+            figures = rows[state]["windows"][window]
+            for kind, into in (("delays", result.delays), ("slews", result.slews)):
+                if sorted(figures[kind]) != outputs:
+                    raise ValueError(f"{kind} of {arc_rules.when_text(state)}, {window}: "
+                                     f"{sorted(figures[kind])} and not {outputs}")
+                for output in outputs:
+                    into[output, window] = _number(figures[kind][output], kind, plausible=True)
+            result.energy[window] = _number(figures["energy"], "energy")
+            if sorted(figures["charges"]) != sorted(moved):
+                raise ValueError(f"charges of {arc_rules.when_text(state)}, {window}: {sorted(figures['charges'])}")
+            for name in moved:
+                result.charges[name, window] = _number(figures["charges"][name], "charge")
+        done.append((pin, state, result))
+    return done
+
+
+def _number(value, what, plausible=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} {value!r} is no number")
+    if plausible and not 0 < value < 1e-7:
+        raise ValueError(f"{what} {value!r} s is not plausible")
+    return float(value)
 
 
 def ratios(ours, kit):
@@ -404,10 +629,12 @@ def sides(cell, our_netlist, models, folder, kit_folder=KIT_FOLDER):
             Side(kit, kit_path, fanout, models, _connected(wrapper, cell.inputs)))
 
 
-def compare(cell, corner, our_netlist, models, folder, kit_folder=KIT_FOLDER, lef_texts=None):
+def compare(cell, corner, our_netlist, models, folder, kit_folder=KIT_FOLDER, lef_texts=None, screens=SCREENS):
     ours, kit = sides(cell, our_netlist, models, folder, kit_folder)
-    figures = {"ours": measure(ours, corner, Path(folder, "ours")),
-               "kit": measure(kit, corner, Path(folder, "kit"))}
+    screened = screen(cell, {"ours": ours, "kit": kit}, Path(folder, "screen"), corner.name, screens)
+    figures = {"ours": measure(ours, corner, Path(folder, "ours"), screened.runs["ours"]),
+               "kit": measure(kit, corner, Path(folder, "kit"), screened.runs["kit"]),
+               "screen": {"digest": screened.digest, "made": screened.made}}
     lef_texts = lef_texts if lef_texts is not None else _lef_texts(cell)
     figures["ours"]["area"] = area([cell.name], lef_texts)
     figures["kit"]["area"] = area([instance.cell for instance in kit.cell.instances], lef_texts)
@@ -464,7 +691,7 @@ def scaled(name, stage, factor, corner_name, folder=RESULTS / "scaled"):
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / f"{name}.spice"
     netlist.write_text(scaled_stage(Path("build/extracted", f"{name}.spice").read_text(), stage, factor))
-    figures = compare(cell, corner, netlist, corner_lines(corner), work)
+    figures = compare(cell, corner, netlist, corner_lines(corner), work, screens=work / "screen")
     Path(work, "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
     print("\n".join(printed(figures)))
 

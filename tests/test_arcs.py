@@ -2,9 +2,8 @@ import pytest
 
 from ling import arcs
 from ling.cell import Cell
-from ling.characterise import LOADS, SCREEN_POINT
-from ling.library import CELLS, cell
-from ling.network import DescriptionError, Stage, parallel, series
+from ling.library import cell
+from ling.network import DescriptionError, Stage
 
 
 def names(found):
@@ -61,42 +60,3 @@ def test_an_unreadable_legal_line_fails():
     description.legal_tree = ("|", ("pin", "C"), ("pin", "C_N"))
     with pytest.raises(DescriptionError, match="not a conjunction of pin pairs"):
         arcs.pairs(description)
-
-
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_unate_arc_has_three_candidates_at_most(name):
-    description = cell(name)
-    for arc in arcs.arcs(description):
-        for level in (0, 1):
-            found = arcs.candidates(description, arc, level)
-            assert 1 <= len(found) <= arcs.CANDIDATES
-            assert set(found) <= set(arc.states)
-
-
-def nand_with_helper():
-    # Y = !(A & (B | C)): with C on beside B, the pull-down is stronger
-    return Cell(name="ling_test_1", inputs=["A", "B", "C"], outputs={"Y": "!(A&(B|C))"},
-                stages=[Stage("Y", pulldown=series("A", parallel("B", "C")), pullup=parallel("A", series("B", "C")))],
-                nmos_width=0.74, pmos_width=1.12, rows=None)
-
-
-def test_a_state_with_a_parallel_helper_on_ranks_below_one_without():
-    description = nand_with_helper()
-    (arc,) = [arc for arc in arcs.arcs(description) if arc.pin == "A"]
-    alone, helped = (("B", 1), ("C", 0)), (("B", 1), ("C", 1))
-    assert set(arc.states) == {alone, helped, (("B", 0), ("C", 1))}
-    assert arcs.path_weight(description, arc, alone, 1) > arcs.path_weight(description, arc, helped, 1)
-    assert arcs.candidates(description, arc, 1)[-1] == helped
-
-
-def test_a_stage_with_no_network_on_fails():
-    description = nand_with_helper()
-    broken = Stage("Y", pulldown=series("A", "B"), pullup=parallel("A", series("B", "C")))
-    description.stages = [broken]
-    (arc,) = [arc for arc in arcs.arcs(description) if arc.pin == "A"]
-    with pytest.raises(DescriptionError):
-        arcs.path_weight(description, arc, (("B", 0), ("C", 1)), 1)
-
-
-def test_the_ranking_load_is_the_screen_point_s():
-    assert arcs.RANK_LOAD_FF == pytest.approx(LOADS[SCREEN_POINT[1]] * 1000)

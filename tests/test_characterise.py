@@ -4,9 +4,9 @@ import subprocess
 
 import pytest
 
-from ling import characterise
+from ling import arcs, characterise
 from ling.characterise import (CORNERS, LOADS, SLEWS, Bench, Characteriser, Job, MeasurementError, Result,
-                               internal_energy, parse_measures, slowest, specification)
+                               internal_energy, parse_measures, run_ngspice, slowest, specification)
 from ling.cell import Cell
 from ling.kit import stdcell_folder
 from ling.library import cell
@@ -103,6 +103,8 @@ def fake_values(number, bench, job, start_r, end_r, start_f, end_f):
                        f"s{number}_{index}r": 40e-12, f"s{number}_{index}f": 45e-12})
     for window in "rf":
         values[f"e{number}{window}"] = -1e-15
+        values[f"l{number}{window}"] = -2e-10
+        values[f"z{number}{window}"] = 5e-10
         for index, _ in enumerate(bench.moved):
             values[f"q{number}_{index}{window}"] = -1e-15 if window == "r" else 1e-15
     return values
@@ -112,10 +114,41 @@ def mand_bench(root):
     return Bench(cell("ling_mand_1"), TYPICAL, root / "build/extracted/ling_mand_1.spice", "A")
 
 
-def judge(bench, job, *levels, drop=()):
-    values = fake_values(0, bench, job, *levels)
+def judge(bench, job, *levels, drop=(), changes=None):
+    values = {**fake_values(0, bench, job, *levels), **(changes or {})}
+    names = [name for name in values if name[-1] in job.windows]
     text = "\n".join(f"{name} = {value}" for name, value in values.items() if name not in drop)
-    return bench.result(0, job, text, list(values))
+    return bench.result(0, job, text, names)
+
+
+MAND_STATE = (("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0))
+
+
+def test_energy_is_the_charge_to_the_settled_end_less_leakage(root):
+    # 1 fC from VDD in 0.5 ns, of which 0.2 nA leaks: (1e-15 - 2e-10 * 5e-10) C times 1.2 V
+    result = judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0)
+    assert result.energy["r"] == pytest.approx((1e-15 - 1e-19) * 1.2)
+    assert result.settled == {"r": 5e-10, "f": 5e-10}
+
+
+def test_a_job_of_one_window_has_figures_of_that_window_only(root):
+    result = judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0, windows="f"), 0.0, 1.2, 1.2, 0.0)
+    assert set(result.delays) == {("Y", "f")} and set(result.energy) == {"f"}
+    assert set(result.charges) == {("A", "f")}
+
+
+@pytest.mark.parametrize("settled", [0.0, -1e-10, 2e-6], ids=["zero", "negative", "too long"])
+def test_an_implausible_settling_time_fails(root, settled):
+    with pytest.raises(MeasurementError, match="settling"):
+        judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0,
+              changes={"z0r": settled})
+
+
+def test_the_window_stops_where_inputs_and_outputs_reach_their_rails(root):
+    # A rising with the _N inputs low: Y rises, and the breakpoint waits for both
+    line = mand_bench(root).stop_line(MAND_STATE, 1)
+    assert line == "stop when v(A) > 1.176 when v(Y) > 1.176"
+    assert mand_bench(root).stop_line(MAND_STATE, 0) == "stop when v(A) < 0.024 when v(Y) < 0.024"
 
 
 def test_an_output_that_starts_at_the_wrong_rail_fails(root):
@@ -161,7 +194,7 @@ def test_an_output_that_never_settles_fails_after_the_tries(root, monkeypatch, t
 
 def capacitance_tables(charge_rise, charge_fall):
     result = Result(levels={"r": {"Y": 1}, "f": {"Y": 0}}, charges={("A", "r"): charge_rise, ("A", "f"): charge_fall})
-    return {("ling_test_1", TYPICAL.name, "A", ()): {characterise.CAPACITANCE_POINT: result}}
+    return {("A", ()): {characterise.CAPACITANCE_POINT: result}}
 
 
 def test_capacitance_is_charge_over_swing(tmp_path):
@@ -186,8 +219,8 @@ def test_capacitance_takes_the_largest_side_state_in_either_order(tmp_path, firs
     for state, charge in (((("B", 0),), first), ((("B", 1),), second)):
         result = Result(levels={"r": {"Y": 1}, "f": {"Y": 0}},
                         charges={("A", "r"): charge, ("A", "f"): -charge})
-        tables["ling_test_1", TYPICAL.name, "A", state] = {characterise.CAPACITANCE_POINT: result}
-        tables["ling_test_1", TYPICAL.name, "B", state] = {characterise.CAPACITANCE_POINT: Result(
+        tables["A", state] = {characterise.CAPACITANCE_POINT: result}
+        tables["B", state] = {characterise.CAPACITANCE_POINT: Result(
             levels={"r": {"Y": 1}, "f": {"Y": 0}}, charges={("B", "r"): 1.2e-15, ("B", "f"): -1.2e-15})}
     found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
     assert found["A"] == (pytest.approx((2e-15, 3e-15)), pytest.approx((2e-15, 3e-15)))
@@ -242,17 +275,78 @@ def test_a_netlist_whose_sense_is_swapped_fails(kit_inverter, tmp_path):
         bench.run([Job((), 0.06, 0.005)], tmp_path)
 
 
-def test_the_step_keeps_delays_near_a_fine_step(root, tmp_path, monkeypatch):
-    # A second simulation at a 1 ps step, at the four corners of the grid
-    bench = Bench(cell("ling_pg_1"), TYPICAL, root / "build/extracted/ling_pg_1.spice", "A")
-    jobs = [Job((("B", 0),), slew, load) for slew in (SLEWS[0], SLEWS[-1]) for load in (LOADS[0], LOADS[-1])]
+CORNER_POINTS = [(slew, load) for slew in (SLEWS[0], SLEWS[-1]) for load in (LOADS[0], LOADS[-1])]
+EVERY_POINT = [(slew, load) for slew in SLEWS for load in LOADS]
+
+
+def fine_step_cases():
+    # the first state of each arc is enough to show the step at work
+    h_state = next(arc.states[0] for arc in arcs.arcs(cell("ling_h_1")) if arc.pin == "A0")
+    return [("ling_pg_1", "typ_1p20V_25C", "A", (("B", 0),), EVERY_POINT),
+            ("ling_h_1", "slow_1p08V_125C", "A0", h_state, CORNER_POINTS)]
+
+
+@pytest.mark.parametrize("name, corner, pin, state, points", fine_step_cases(),
+                         ids=["ling_pg_1-typical-every point", "ling_h_1-slow-grid corners"])
+def test_the_step_keeps_delays_near_a_fine_step(root, tmp_path, monkeypatch, name, corner, pin, state, points):
+    # A second simulation with a 1 ps largest step and the same tolerances
+    bench = Bench(cell(name), CORNERS[corner], root / f"build/extracted/{name}.spice", pin)
+    jobs = [Job(state, slew, load) for slew, load in points]
     chosen = bench.run(jobs, tmp_path / "chosen")
     monkeypatch.setattr(Job, "step", lambda job: 0.001)
     fine = bench.run(jobs, tmp_path / "fine")
     for ours, reference in zip(chosen, fine):
+        assert ours.delays and set(ours.delays) == set(reference.delays)
         for key in reference.delays:
             assert abs(ours.delays[key] - reference.delays[key]) < 1.5e-12
             assert abs(ours.slews[key] - reference.slews[key]) < 2e-12
+
+
+def test_energy_does_not_depend_on_how_long_the_window_runs(root, tmp_path, monkeypatch):
+    # ling_h_1 A0 at the slow corner's heaviest point, where the tail of a
+    # fixed span would count most: a window cut at settling against one twice as long
+    name, corner, pin, state, _ = fine_step_cases()[1]
+    bench = Bench(cell(name), CORNERS[corner], root / f"build/extracted/{name}.spice", pin)
+    (cut,) = bench.run([Job(state, SLEWS[-1], LOADS[-1])], tmp_path / "cut")
+    monkeypatch.setattr(Bench, "stop_line", lambda self, state, level: "")
+    ramp = Job(state, SLEWS[-1], LOADS[-1]).ramp
+    for window in "rf":
+        longer = 2 * cut.settled[window] * 1e9 - ramp
+        (whole,) = bench.run([Job(state, SLEWS[-1], LOADS[-1], settle=longer, windows=window)],
+                             tmp_path / f"whole_{window}")
+        assert whole.settled[window] == pytest.approx(cut.settled[window], rel=0.01)
+        assert internal_energy(whole, window, LOADS[-1] * 1e-12, CORNERS[corner].vdd) == pytest.approx(
+            internal_energy(cut, window, LOADS[-1] * 1e-12, CORNERS[corner].vdd), rel=0.02)
+
+
+def test_an_edge_right_after_a_cut_window_would_be_fast(root, tmp_path):
+    # ling_h_1 A0 falling, so H_N rises through the five-high PMOS ladder, at
+    # the typical corner's lightest point. Our edge starts from its operating
+    # point. The same edge right after the rising window's settled end finds
+    # the inner nodes still moving and comes out faster, by far more than the
+    # 5% or 2 ps that signoff allows.
+    name, _, pin, state, _ = fine_step_cases()[1]
+    corner = CORNERS["typ_1p20V_25C"]
+    bench = Bench(cell(name), corner, root / f"build/extracted/{name}.spice", pin)
+    job = Job(state, SLEWS[0], LOADS[0])
+    (isolated,) = bench.run([job], tmp_path / "isolated")
+
+    ramp, start, _ = job.times()
+    second = start + isolated.settled["r"] * 1e9
+    vdd = corner.vdd
+    lines = bench.circuit() + ["", ".control"]
+    end = second + ramp + 3
+    lines += [f"alter @{bench.source(side)}[pwl] = [ 0 {vdd * dict(state)[side]} {end}n {vdd * dict(state)[side]} ]"
+              for side in bench.side]
+    lines += [f"alter @{bench.source(pin)}[pwl] = [ 0 0 {start}n 0 {start + ramp}n {vdd} {second}n {vdd} "
+              f"{second + ramp}n 0 {end}n 0 ]",
+              f"alter cload0 = {LOADS[0]}p",
+              f"tran {job.step()}n {end}n 0 {job.step()}n",
+              f"meas tran after_cut trig v({pin}) val={vdd / 2} fall=1 targ v(H_N) val={vdd / 2} rise=1",
+              ".endc", ".end"]
+    after_cut = parse_measures(run_ngspice("\n".join(lines) + "\n", tmp_path / "after_cut"), ["after_cut"])["after_cut"]
+    isolated_delay = isolated.delays["H_N", "f"]
+    assert isolated_delay - after_cut > max(2e-12, 0.05 * isolated_delay)
 
 
 @pytest.mark.parametrize("printed, message", [("", "printed no"), ("leak0 = -1e-12\nleak1 = 1e-10\n", "not plausible")],
@@ -274,3 +368,45 @@ def test_leakage_gives_every_state_its_when(root, monkeypatch, tmp_path):
     netlist.write_text(".subckt ling_test_1 Y A VDD VSS\n.ends\n")
     monkeypatch.setattr(characterise, "run_ngspice", lambda deck, folder, kit: "leak0 = 2e-10\nleak1 = 4e-10\n")
     assert characterise.leakage(description, TYPICAL, netlist, tmp_path / "work") == [("!A", 2e-10), ("A", 4e-10)]
+
+
+def test_a_joint_deck_gives_each_pin_the_figures_of_its_own_deck(root, tmp_path):
+    netlist = root / "build/extracted/ling_pg_1.spice"
+    benches = [Bench(cell("ling_pg_1"), TYPICAL, netlist, pin) for pin in ("A", "B")]
+    jobs = [Job((("B", 1),), 0.06, 0.005), Job((("A", 0),), 0.15, 0.015, windows="f")]
+    together = characterise.run_jobs(list(zip(benches, jobs)), tmp_path / "together")
+    for number, (bench, job) in enumerate(zip(benches, jobs)):
+        (alone,) = bench.run([job], tmp_path / f"alone{number}")
+        assert together[number].delays == alone.delays and together[number].energy == alone.energy
+
+
+def test_a_joint_deck_of_two_cells_fails(root):
+    pg = Bench(cell("ling_pg_1"), TYPICAL, root / "build/extracted/ling_pg_1.spice", "A")
+    with pytest.raises(MeasurementError, match="one cell"):
+        characterise.joint_deck([(pg, Job((("B", 0),), 0.06, 0.005)), (mand_bench(root), Job(MAND_STATE, 0.06, 0.005))])
+
+
+@pytest.mark.parametrize("order", ["first slowest", "last slowest"])
+def test_each_edge_takes_its_slowest_screened_state_and_only_its_window(order):
+    # A0 to H_N of ling_h_1 is negative unate: H_N rises in the window where A0 falls
+    description = cell("ling_h_1")
+    found = [arc for arc in arcs.arcs(description) if arc.pin == "A0"]
+    states = found[0].states
+    rising, falling = (states[0], states[-1]) if order == "first slowest" else (states[-1], states[0])
+    screened = {}
+    for state in states:
+        result = Result(levels={})
+        result.delays["H_N", "f"] = 300e-12 if state == rising else 200e-12
+        result.delays["H_N", "r"] = 250e-12 if state == falling else 150e-12
+        screened["A0", state] = result
+    chosen, runs = characterise.choose((description, TYPICAL, found), screened)
+    assert chosen == {("A0->H_N", "rise"): rising, ("A0->H_N", "fall"): falling}
+    assert runs == {("A0", rising): {"f"}, ("A0", falling): {"r"}}
+
+
+def test_an_arc_of_one_state_runs_both_windows_of_it():
+    description = cell("ling_mand_1")
+    found = [arc for arc in arcs.arcs(description) if arc.pin == "A"]
+    chosen, runs = characterise.choose((description, TYPICAL, found), {})
+    assert runs == {("A", MAND_STATE): {"r", "f"}}
+    assert chosen == {("A->Y", "rise"): MAND_STATE, ("A->Y", "fall"): MAND_STATE}

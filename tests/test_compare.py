@@ -1,6 +1,10 @@
+import fcntl
 import json
 import re
 import shutil
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
@@ -140,24 +144,30 @@ def test_nothing_measured_fails():
 
 # Picking the slowest state, with a bench that returns given delays
 
+SLOW = CORNERS["slow_1p08V_125C"]
+
+
 class FakeBench:
     delays = {}                     # (pin, state, window) -> s
-    runs = []
+    runs = []                       # (netlist, pin, state, windows, fanout, corner)
+    pause = 0.0                     # s for each run, so that two benches overlap
 
     def __init__(self, cell, corner, netlist, pin, models=None, fanout=None):
-        self.pin, self.fanout = pin, fanout
+        self.netlist, self.corner, self.pin, self.fanout = Path(netlist).name, corner, pin, fanout
 
     def run(self, jobs, folder):
+        time.sleep(FakeBench.pause)
         results = []
         for job in jobs:
-            FakeBench.runs.append((self.pin, job.state, self.fanout is not None))
+            FakeBench.runs.append((self.netlist, self.pin, job.state, job.windows, self.fanout is not None,
+                                   self.corner.name))
             result = Result(levels={})
-            for window in "rf":
+            for window in job.windows:
                 delay = FakeBench.delays[self.pin, job.state, window]
                 result.delays["P", window] = delay
                 result.slews["P", window] = delay / 2
-                result.energy[window] = 1e-14
-                result.charges[self.pin, window] = 2e-15 * TYPICAL.vdd
+                result.energy[window] = delay * 1e-4
+                result.charges[self.pin, window] = (4e-10 - delay) * 1e-5 * self.corner.vdd
             results.append(result)
         return results
 
@@ -170,26 +180,206 @@ class OnlyP:
         return cell("ling_pg_1").vectors()
 
 
-@pytest.mark.parametrize("slow_state", [0, 1])
-def test_the_slowest_state_sets_the_arc_and_the_capacitor_runs(monkeypatch, tmp_path, slow_state):
+def given_delays(slow_state):
+    """The rise of P is slowest with the other input at slow_state, its fall with the other input high."""
     delays = {}
     for pin, other in (("A", "B"), ("B", "A")):
         for level in (0, 1):
-            slow = 3e-10 if level == slow_state else 1e-10
-            delays[pin, ((other, level),), "r"] = slow
+            delays[pin, ((other, level),), "r"] = 3e-10 if level == slow_state else 1e-10
             delays[pin, ((other, level),), "f"] = 2.5e-10 if level else 2e-10
-    monkeypatch.setattr(FakeBench, "delays", delays)
+    return delays
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    monkeypatch.setattr(FakeBench, "delays", given_delays(0))
     monkeypatch.setattr(FakeBench, "runs", [])
     monkeypatch.setattr(compare, "Bench", FakeBench)
+    monkeypatch.setattr(compare, "run_jobs", lambda pairs, folder: [bench.run([job], folder)[0]
+                                                                   for bench, job in pairs])
     monkeypatch.setattr(compare, "leakage", lambda *arguments, **keywords: [("x", 1e-10), ("y", 3e-10)])
-    side = compare.Side(OnlyP(), tmp_path / "none.spice", "fanout", [], {"A", "B"})
-    found = compare.measure(side, TYPICAL, tmp_path)
+    return FakeBench
+
+
+def only_p(folder):
+    return compare.Side(OnlyP(), folder / "none.spice", "fanout", [], {"A", "B"})
+
+
+def fanout_screen(side, folder):
+    return compare.simulate(side, TYPICAL, folder, "fanout", compare.load_jobs(side.cell, "fanout"))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slow state last", "slow state first"])
+def test_the_screen_chooses_the_slowest_state_of_each_arc_and_window(reverse):
+    fast, slow = (("B", 0),), (("B", 1),)
+    done = []
+    for state, rise, fall in ((fast, 1e-10, 3e-10), (slow, 3e-10, 1e-10)):
+        result = Result(levels={})
+        for window, delay in (("r", rise), ("f", fall)):
+            result.delays["P", window], result.slews["P", window], result.energy[window] = delay, delay / 2, 1e-14
+        done.append(("A", state, result))
+    runs = compare.gather(done[::-1] if reverse else done, TYPICAL.vdd)
+    chosen = compare.slowest_states(runs)
+    assert chosen == {"A": {slow: {"r"}, fast: {"f"}}}
+    work = compare.load_jobs(OnlyP(), "capacitor", chosen)
+    assert work["B"] == []
+    assert sorted((job.state, job.windows) for job in work["A"]) == [(fast, "f"), (slow, "r")]
+
+
+@pytest.mark.parametrize("slow_state", [0, 1])
+def test_the_slowest_state_sets_the_arc_and_the_capacitor_runs(fake, tmp_path, slow_state):
+    fake.delays = given_delays(slow_state)
+    side = only_p(tmp_path)
+    found = compare.measure(side, TYPICAL, tmp_path, fanout_screen(side, tmp_path))
     assert found["arc_delay"]["A>P/fanout"] == 3e-10
     assert found["delay"]["P/capacitor"] == 3e-10
     assert found["leakage"] == pytest.approx(2e-10)
-    capacitor_runs = [(pin, state) for pin, state, fanout in FakeBench.runs if not fanout]
-    assert sorted(capacitor_runs) == sorted({("A", (("B", level),)) for level in (slow_state, 1)}
-                                            | {("B", (("A", level),)) for level in (slow_state, 1)})
+
+    # the screen is the fanout load at the typical corner, and is not run again
+    assert len([run for run in fake.runs if run[4]]) == 4
+    # each slowest state at 20 fF, in the windows where it was slowest
+    capacitor_runs = [(pin, state, windows) for _, pin, state, windows, fanout, _ in fake.runs if not fanout]
+    for pin, other in (("A", "B"), ("B", "A")):
+        low, high = ((other, 0),), ((other, 1),)
+        expected = [(high, "rf")] if slow_state else [(low, "r"), (high, "f")]
+        assert sorted((state, windows) for each, state, windows in capacitor_runs if each == pin) == expected
+
+
+def test_the_slow_corner_runs_only_the_slowest_states(fake, tmp_path):
+    side = only_p(tmp_path)
+    screened = fanout_screen(side, tmp_path)
+    fake.runs.clear()
+    found = compare.measure(side, SLOW, tmp_path, screened)
+    assert {(pin, state, windows) for _, pin, state, windows, fanout, _ in fake.runs if fanout} == {
+        ("A", (("B", 0),), "r"), ("A", (("B", 1),), "f"), ("B", (("A", 0),), "r"), ("B", (("A", 1),), "f")}
+
+    # energy the mean, capacitance the largest, over the slowest states alone
+    assert found["energy"]["P"] == pytest.approx((3e-10 + 2.5e-10) / 2 * 1e-4)
+    assert found["capacitance"]["A"] == pytest.approx((4e-10 - 2.5e-10) * 1e-5)
+
+
+# The screen file, shared by the benches of both corners
+
+def screen_pair(folder):
+    pair = {}
+    for name in ("ours", "kit"):
+        netlist = folder / f"{name}.spice"
+        netlist.write_text(f"* {name} side\n")
+        pair[name] = compare.Side(OnlyP(), netlist, "fanout", [], {"A", "B"})
+    return pair
+
+
+def screen(pair, folder, maker="typ_1p20V_25C", **keywords):
+    return compare.screen(OnlyP(), pair, folder / maker, maker, folder / "store", **keywords)
+
+
+def figures_of(runs):
+    return [(pin, state, result.delays, result.slews, result.energy, result.charges) for pin, state, result in runs]
+
+
+def test_a_screen_is_made_once_and_read_after(fake, tmp_path):
+    pair = screen_pair(tmp_path)
+    first = screen(pair, tmp_path)
+    assert len(fake.runs) == 8 and sorted(first.made) == ["kit A", "kit B", "ours A", "ours B"]
+    again = screen(pair, tmp_path, "slow_1p08V_125C")
+    assert len(fake.runs) == 8 and again.made == []
+    assert again.digest == first.digest
+    for name in pair:
+        assert figures_of(again.runs[name]) == figures_of(first.runs[name])
+
+
+def test_a_stale_screen_is_made_again(fake, tmp_path):
+    pair = screen_pair(tmp_path)
+    digest = screen(pair, tmp_path).digest
+    part = tmp_path / "store/ling_pg_1/kit.A.json"
+    document = json.loads(part.read_text())
+    document["digest"] = "0" * 64
+    part.write_text(json.dumps(document))
+    assert screen(pair, tmp_path).made == ["kit A"] and len(fake.runs) == 10
+    assert json.loads(part.read_text())["digest"] == digest
+
+    # another netlist is another digest, and every part is made again
+    (tmp_path / "ours.spice").write_text("* ours side, extracted again\n")
+    third = screen(pair, tmp_path)
+    assert third.digest != digest and len(third.made) == 4
+
+
+def spoil(document, how):
+    rows = document["rows"]
+    if how == "a state left out":
+        rows.pop()
+    elif how == "a window left out":
+        del rows[0]["windows"]["f"]
+    elif how == "a delay left out":
+        rows[0]["windows"]["r"]["delays"] = {}
+    elif how == "a delay of null":
+        rows[0]["windows"]["r"]["delays"]["P"] = None
+    elif how == "a delay of zero":
+        rows[0]["windows"]["r"]["delays"]["P"] = 0.0
+    elif how == "an energy as text":
+        rows[0]["windows"]["r"]["energy"] = "1e-14"
+    elif how == "a charge left out":
+        rows[0]["windows"]["f"]["charges"] = {}
+    elif how == "another pin":
+        document["pin"] = "B"
+    return json.dumps(document)
+
+
+@pytest.mark.parametrize("how", ["truncated", "no digest", "a state left out", "a window left out",
+                                 "a delay left out", "a delay of null", "a delay of zero", "an energy as text",
+                                 "a charge left out", "another pin"])
+def test_a_garbled_or_incomplete_screen_fails(fake, tmp_path, how):
+    pair = screen_pair(tmp_path)
+    screen(pair, tmp_path)
+    part = tmp_path / "store/ling_pg_1/ours.A.json"
+    text = part.read_text()
+    if how == "truncated":
+        text = text[:len(text) // 2]
+    elif how == "no digest":
+        text = text.replace('"digest"', '"checksum"')
+    else:
+        text = spoil(json.loads(text), how)
+    part.write_text(text)
+    with pytest.raises(CompareError, match=r"screen .*ours\.A\.json .*delete it"):
+        screen(pair, tmp_path)
+    assert len(fake.runs) == 8
+
+
+def test_two_benches_asking_at_once_make_the_screen_once(fake, tmp_path):
+    fake.pause = 0.05
+    pair = screen_pair(tmp_path)
+    start = threading.Barrier(2)
+    found = {}
+
+    def bench(corner):
+        start.wait()
+        found[corner] = screen(pair, tmp_path, corner)
+
+    threads = [threading.Thread(target=bench, args=(corner,)) for corner in CORNERS]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert set(found) == set(CORNERS)
+    made = [(netlist, pin, state) for netlist, pin, state, *_ in fake.runs]
+    assert len(made) == len(set(made)) == 8
+    assert sorted(part for screened in found.values() for part in screened.made) == \
+        ["kit A", "kit B", "ours A", "ours B"]
+    typical, slow = (found[corner].runs for corner in CORNERS)
+    for name in pair:
+        assert figures_of(typical[name]) == figures_of(slow[name])
+
+
+def test_a_screen_that_stays_locked_fails(fake, monkeypatch, tmp_path):
+    monkeypatch.setattr(compare, "SCREEN_POLL", 0.01)
+    pair = screen_pair(tmp_path)
+    store = tmp_path / "store/ling_pg_1"
+    store.mkdir(parents=True)
+    with open(store / "kit.B.lock", "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        with pytest.raises(CompareError, match="kit B stayed locked by another bench for 3 tries"):
+            screen(pair, tmp_path, polls=3)
+    assert len(fake.runs) == 6
 
 
 # The bench as signoff runs it

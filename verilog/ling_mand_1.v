@@ -14,9 +14,9 @@ module ling_mand_1 (Y, A, B_N, C_N, D_N, E_N);
   // Liberty at typ_1p20V_25C, input slew 0.06 ns, load 0.015 pF
   specify
     (A => Y) = (0.225, 0.146);
-    (B_N => Y) = (0.188, 0.104);
+    (B_N => Y) = (0.188, 0.105);
     (C_N => Y) = (0.177, 0.100);
-    (D_N => Y) = (0.159, 0.093);
-    (E_N => Y) = (0.132, 0.085);
+    (D_N => Y) = (0.159, 0.094);
+    (E_N => Y) = (0.133, 0.085);
   endspecify
 endmodule

@@ -9,11 +9,13 @@
 
 ## Method
 
-One ngspice process runs one cell, corner, related pin and side state, with one thread. It holds all 25 points of the table in its `.control` loop, and each point runs the input edge up and then down, each from the operating point of the state before it. Side inputs are held at their rails, every output carries the point's load, and the input is a straight ramp. Delays are taken at 50% of the swing and transitions from 20% to 80%, as the kit's Liberty and signoff take them. `WORKERS` processes run at a time, each in its own folder under `build/characterise/`.
+One ngspice process runs one cell, corner, related pin and side state, with one thread. It holds all 25 points of the table in its `.control` loop. Each point runs the input edge up and then down, or only the one that a table uses, and each edge is a transient of its own from the operating point of the state before it. Side inputs are held at their rails, every output carries the point's load, and the input is a straight ramp. Delays are taken at 50% of the swing and transitions from 20% to 80%, as the kit's Liberty and signoff take them. `WORKERS` processes run at a time, each in its own folder under `build/characterise/`.
 
-An output must start within 2% of the rail that the cell's function gives, or the run fails. So a netlist that moves against the function's sense fails. An output that has not come within 2% of its new rail by the end of its window is run again with twice the window, four times at most, and then the run fails.
+A window ends at the first time step where the input ramp is over and every output lies within 2% of the rail that the function gives, by an ngspice breakpoint (`stop when`). Its length is only a bound. An output that has not settled by then is run again with twice the bound, four times at most, and then the run fails. An output must also start within 2% of its rail, so a netlist that moves against the function's sense fails.
 
-The largest time step is a tenth of the input ramp, and less at light loads (4 ps plus 0.4 ps per fF), between 4 ps and 50 ps. The test `test_the_step_keeps_delays_near_a_fine_step` holds delays within 1.5 ps and transitions within 2 ps of a 1 ps step, at the four corners of the grid on `ling_pg_1`.
+The time steps are set by ngspice's truncation error, with `chgtol=1e-17` and `trtol=1` and a largest step of 30 ps. With ngspice's default `chgtol` the charge of a 1 fF node never reached the error control, and every step sat at the bound. The operating points go straight to gmin stepping (`noopiter`), since the direct Newton iteration of our deep stacks spent its 100 iterations and failed every time. That left the operating points as they were and saved 12 to 15% of a `ling_h_1` deck's processor time. The test `test_the_step_keeps_delays_near_a_fine_step` runs the four corners of the grid again with a 1 ps largest step and the same tolerances, on `ling_pg_1` at the typical corner and on `ling_h_1` at the slow corner, and holds delays within 1.5 ps and transitions within 2 ps.
+
+The windows are not run back to back on purpose. `test_an_edge_right_after_a_cut_window_would_be_fast` runs the `A0` to `H_N` rise of `ling_h_1` at the typical corner, at 0.0186 ns and 1 fF, from its operating point and again right after the rising window's settled end. The second comes out more than 5% faster, since the inner nodes of the five-high PMOS ladder are still moving. Our tables take the settled state, which is the slower and so the safe side.
 
 ## Table index
 
@@ -30,24 +32,17 @@ The last load is each output's `max_capacitance`, and the last slew each input's
 
 Every arc, its timing sense and its `when` come from the cell's function and its `legal` line (`ling/arcs.py`). An input pair that the `legal` line ties together, `C` and `C_N` of `ling_sumsel_1`, switches together, and its arcs are those of `C`, the pin that the function names. Where an output is unate in an input, the arc has no `when` and carries its slowest side state. Where it is not, every sensitising side state gets an arc of its own, with that state as its `when`. `ling_pg_1` has four such arcs to `P` and `ling_sumsel_1` eighteen to `S`.
 
-A unate arc with several sensitising states (only `ling_h_1` has them, 12 to 48 states an arc) simulates at most three candidates, at the third slew and the third load, and takes the slowest for each edge. The candidates are the states of the largest Elmore delay through the stages that switch. The Elmore delay counts the devices that the side state turns on, the inner nodes that move with the output, and the devices whose gates are still moving at 1.5 times their resistance. That factor was set by the screen below at the typical corner, from 1, 1.5, 2 and 3.
+A unate arc with several sensitising states (only `ling_h_1` has them, 12 to 48 states an arc) is screened once per cell and corner. Every sensitising state runs both edges at the third slew and the third load, and each edge of the arc takes the slowest state there. The choice is therefore exact at that point and no longer a guess from the networks. The table run of the chosen state has only the window that the edge uses. The characteriser writes the screen into `build/characterise/screen.json`, and `tests/test_side_states.py` reads that file and the fresh Liberty, so the tests simulate nothing. They hold that every sensitising state was screened and that each table carries the slowest screened state at the screen point, within 2 ps or 2%.
 
-The screen (`tests/test_side_states.py`) simulates every sensitising state of each such arc at that point, at both corners, and fails where no candidate comes within 2 ps or 2% of the slowest state. It runs on each `make test`, and a test there holds the factor to the one of 1, 1.5, 2 and 3 with the fewest misses at the typical corner. The slow corner played no part in the choice.
-
-| Screen of `ling_h_1` | Cases | Pass | Listed miss |
-|---|---|---|---|
-| typical corner | 16 | 15 | `B1` rising to `H_N` falling: the candidates are 2.7% faster than the state `A0&!B0&A1&!A2&B2&!A3&!B3` |
-| slow corner | 16 | 15 | the same arc and state, 4.4% |
-
-signoff's `arcs` check allows 5%, so the listed miss does not fail it. It stands in `signoff/pending` as `sim:side-state-ling_h_1-B1`.
+At other points another state can be slower. In the Liberty committed before this change, whose states the networks picked, the `B1` to `H_N` fall of `ling_h_1` at the typical corner was 637 ps at 1.0 ns and 0.04 pF. The state that is slowest at the screen point gives 576 ps there. signoff's `arcs` check, which looks for the slowest side state at its own points, passed all its items on the new tables.
 
 ## Energy, leakage and capacitance
 
-`internal_power` holds, for each arc and output edge, the energy that `VDD` delivers from the start of the input edge to the end of its window, less the energy that charges each rising output's load (its load times VDD squared). Where two outputs switch on one input edge, as in `ling_pg_1`, each takes half. The tables come from the same runs as the delays, so a unate arc's energy is that of its slowest side state. `test_internal_energy_by_hand` holds the arithmetic to a hand calculation.
+`internal_power` holds, for each arc and output edge, the energy that `VDD` delivers from the start of the input edge to the window's settled end, less the leakage of the operating point over the same time and less the energy that charges each rising output's load (its load times VDD squared). Where two outputs switch on one input edge, as in `ling_pg_1`, each takes half. The energy thus does not depend on how long a window runs after it has settled. `test_energy_does_not_depend_on_how_long_the_window_runs` holds the internal energy of `ling_h_1` `A0` at the slow corner's heaviest point within 2% between a window cut at settling and one twice as long. The inner nodes of an off NMOS stack creep towards VDD less a threshold for nanoseconds after the edge, on a tail of a few hundred nA, and that charge is left out. The energies are 4 to 6% below those of the earlier fixed windows at the point of the results table. The tables come from the same runs as the delays, so a unate arc's energy is that of its slowest side state. `test_internal_energy_by_hand` and `test_energy_is_the_charge_to_the_settled_end_less_leakage` hold the arithmetic to hand calculations.
 
 `leakage_power` is given for every legal state of the inputs, with its `when`, as the power that `VDD` delivers at the operating point. `cell_leakage_power` is their mean. The input pins' gate leakage is left to the cells that drive them.
 
-Pin capacitance is the charge that the input's source delivers over the input edge and the output's answer, divided by the swing, at the second slew and the first load. It is taken from the runs of every side state that the pin's arcs use. `rise_capacitance` and `fall_capacitance` are the largest of them, since a driver has to charge the most, and the `_range` attributes give the least and the largest.
+Pin capacitance is the charge that the input's source delivers over the input edge and the output's answer, divided by the swing, at the second slew and the first load. It is taken from the windows of every side state that the pin's arcs use, where the pin moves. `rise_capacitance` and `fall_capacitance` are the largest of them, since a driver has to charge the most, and the `_range` attributes give the least and the largest.
 
 ## Verilog delays
 
@@ -59,23 +54,39 @@ Each Verilog model has a `specify` block with one path from each input to each o
 
 ## Results
 
-The four central cells, from the Liberty of commit d0ffb85. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
+The four central cells, from the Liberty committed with this change, which signoff's `rebuilt` check holds to a fresh `make views`. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
 
 | Cell | Output | Delay typ (ps) | Delay slow (ps) | Energy typ (fJ) | Leakage typ (pW) | Leakage slow (pW) | Inputs typ (fF) |
 |---|---|---|---|---|---|---|---|
-| `ling_pg_1` | `G_N` | 95.0 | 142.9 | 9.6 | 300 | 1910 | 12.7 to 13.0 |
-| | `T_N` | 113.4 | 170.8 | 12.9 | | | |
-| | `P` | 153.0 | 230.2 | 12.9 | | | |
-| `ling_mand_1` | `Y` | 224.7 | 340.7 | 43.3 | 168 | 1554 | 3.3 to 6.1 |
-| `ling_h_1` | `H_N` | 360.8 | 554.5 | 56.9 | 325 | 1787 | 4.5 to 12.2 |
-| `ling_sumsel_1` | `S` | 271.7 | 418.1 | 43.5 | 300 | 2014 | 5.3 to 8.7 |
+| `ling_pg_1` | `G_N` | 95.1 | 143.0 | 9.1 | 300 | 1910 | 12.7 to 13.0 |
+| | `T_N` | 113.4 | 170.7 | 12.3 | | | |
+| | `P` | 153.2 | 230.1 | 12.3 | | | |
+| `ling_mand_1` | `Y` | 225.0 | 340.8 | 41.4 | 168 | 1554 | 3.3 to 6.1 |
+| `ling_h_1` | `H_N` | 360.9 | 554.5 | 54.2 | 325 | 1787 | 4.4 to 11.9 |
+| `ling_sumsel_1` | `S` | 271.8 | 418.2 | 41.8 | 300 | 2013 | 5.2 to 8.7 |
 
-signoff's `arcs` check simulates these tables again at one grid point of each arc and edge, and at the sharpest bend. It passed all 401 of its items at both corners in the CI run of commit d0ffb85. Its leakage items also show the power that the inputs' sources deliver through the gates, which our figures leave out. At the typical corner that is up to twelve times ours on `ling_h_1` (496 pW from all sources in the state with every input high, against our 42 pW from `VDD`).
+Against the Liberty of commit d0ffb85, 107 of the 3,900 delay and transition entries at the typical corner and 90 at the slow corner moved by more than 2 ps and 2%. Every one of them is in a table of `H_N` falling on `ling_h_1`, for the arcs from `A0`, `A3`, `B1` and `B3`, where the screen of every state chose another side state than the networks had. The largest is the `B1` fall at 1.0 ns and 0.04 pF at the typical corner, 61 ps faster. Outside those tables no entry moved by more than 2.2 ps. The energies at the results point are 4 to 6% lower, since they now end at the settled end.
 
 ## Time
 
-The whole characterisation of the four cells at both corners took 14 min 9 s with `WORKERS=2` under `taskset -c 0,1` on this machine, in a run of `python -m ling.generate views --workers 2` on the tree of commit d0ffb85 (27 min 37 s of processor time). It ran 16 screen decks, 82 table decks and 8 leakage decks, and 12 table decks ran again with longer windows at the slow corner. In the CI run of the same commit on a clean clone, under `taskset -c 0,1`, the `views` step took 832 s.
+We ran `python -m ling.generate views --workers 2` under `taskset -c 0,1` on our 8-core machine, on the tree of commit 6b93022 and on the tree of this change, one after the other with the other cores idle. A window is one input edge of one point or screened state.
 
-The projection counts table decks, which take nearly all of the time. The four cells need 41 at each corner. By their functions, the seven other X1 cells of the plan need at most 57 (`ling_tg` 16, the two `ling_lac5` cells 10 each, the two `ling_lac3` cells 6 each, `ling_mandf` 5, `ling_sum0` 4) and `ling_drv_4` one. The eleven X2 cells need the same decks as their X1 cells, 98, each about 1.5 times as long with twice the devices. That is about 246 of today's decks, six times the four cells, so about 85 minutes on 2 cores for the 23 cells. This misses the plan's limit of 20 minutes by a factor of four, and the row `measure:characterisation-time` stays in `signoff/pending`.
+| Run | Wall | Processor | Decks | Windows | Processor per window |
+|---|---|---|---|---|---|
+| Commit 6b93022 | 722 s | 1417 s | 16 screen, 82 table, 8 leakage | 4352 | 0.33 s |
+| This change | 324 s | 624 s | 16 screen, 86 table, 8 leakage | 4460 | 0.14 s |
 
-The time goes into the fine steps that light loads need. An earlier version of this change with a least step of 10 ps took 8 min 11 s for `make views` under the same conditions, but in a comparison with 1 ps steps, by a scratch script that is not kept, its transitions on `ling_pg_1` were off by up to 2.3 ps, beyond signoff's tolerance of 2 ps at light loads. What is left to try: a 4 by 4 grid, as the plan allows, fewer side states where an X2 cell's slowest state can be taken from its X1 cell, and windows cut to the settling of each point.
+The time per window fell to 0.43 of before, against our aim of a quarter. This change screens all 240 sensitising states of `ling_h_1` at each corner, 960 windows that took 135 s of the processor time, where the earlier runs screened 140 windows of candidates. The screen of the side-state test, which simulated the same states again at both corners on every `make test`, is gone. The tables took 448 s and the leakage decks 34 s, by the times of their decks.
+
+The levers, in the order of the plan, and what each gave where we measured it alone:
+
+| Lever | Measured | Kept |
+|---|---|---|
+| Steps set by the truncation error, largest step 30 ps | 0.44 to 0.62 of the Newton iterations in the probe that led to this change | yes |
+| Only the windows that a table uses | `ling_h_1` tables about half, in the same probe | yes |
+| Windows that end at settling | 17 to 36% less processor time on one table deck each of `ling_h_1` (typical), `ling_sumsel_1` (slow) and `ling_pg_1` (typical), against the same decks with the earlier fixed windows of 0.6 ns plus 50 ns per pF after the ramp | yes |
+| Operating points straight to gmin stepping | 46 Newton iterations against 147 for one `ling_h_1` operating point, 12 to 15% of a table deck's processor time, leakage deck 22.4 s to 14.6 s | yes |
+| Step bounds that grow with the slew and the load, up to 150 ps | 4 to 15% less processor time on one deck of `ling_pg_1` and one of `ling_h_1`, but delays up to 2.3 ps and transitions up to 5.4 ps off a 1 ps step at 25 points | no |
+| One ngspice process for each cell and corner | 524 s wall and 843 s processor for the whole run, against 324 s and 624 s. The starts saved are 0.5 s each, but a deck of 900 windows took 112 s against 87 s for the same windows in 18 decks | no |
+
+The plan's library has 23 cells. Counted from the functions in the plan with our arc rules, it needs 185 table decks at each corner against 43 today (93 for the X1 cells and the wire driver, 92 for the X2 cells), and 1,000 screened states against 240 (`ling_tg` 216, the `ling_lac5` cells 19 each and the `ling_lac3` cells 3 each, at each drive). We take an X2 deck to run 1.5 times as long as its X1 deck, for twice the devices. That projects the tables to 448 s times (93 + 1.5 times 92) / 43, about 2,400 s, the screens to 135 s times (500 + 1.5 times 500) / 240, about 700 s, and the leakage to about 200 s, so about 3,300 s of processor time or 28 minutes on 2 cores. The plan's budget for this row is 16 minutes. The CI time notes hold the other rows, and `measure:ci-time` stays in `signoff/pending`.

@@ -17,46 +17,50 @@ The kit's side is wired as one subcircuit with our pins and no wiring between it
 
 ## The bench
 
-signoff runs one command bench for each cell, `compare_pg`, `compare_h`, `compare_mand` and `compare_sumsel` (`python -m ling.compare bench`), at both corners of the specification. It hands the bench our cell as it extracts it and the corner's models, and the bench simulates both sides with the same decks as the characterisation (Characterisation, Method).
+signoff runs one command bench for each cell, `compare_pg`, `compare_h`, `compare_mand` and `compare_sumsel` (`python -m ling.compare bench`), at both corners of the specification. It hands the bench our cell as it extracts it and the corner's models, and the bench simulates both sides with the characterisation's decks and settings (Characterisation, Method). ngspice's truncation error sets the time steps (`chgtol=1e-17`, `trtol=1`, at most 30 ps), and each edge's window ends at the first time step where every output has settled within 2% of the supply.
 
 | Condition | Value |
 |---|---|
 | Input edge | straight ramp, 0.06 ns from 20% to 80% |
 | Load, fanout | four inputs of `sg13g2_inv_1`, extracted, fed from their own supply |
 | Load, capacitor | 20 fF on each output |
-| Delay | 50% to 50%, the worst of both edges over every sensitising side state |
+| Delay | 50% to 50%, the worst of both edges over the sensitising side states |
 | Transition | 20% to 80% of the output, the worst as for delay |
-| Energy | from VDD per output transition with the load's charge, the mean over every arc, edge and state, at the fanout load |
-| Input capacitance | charge from the input's source over the edge, the largest over its arcs, at the fanout load |
+| Energy | from VDD per output transition with the load's charge, up to the settled end and less the leakage over that time, the mean over the arcs, edges and states, at the fanout load |
+| Input capacitance | charge from the input's source up to the settled end, the largest over its arcs and states, at the fanout load |
 | Leakage | from VDD, the mean over every legal input state |
 | Area | from the LEF, against the sum of the kit cells' LEF sizes |
 
-In the CI run of commit 72071fe on two cores the `spec` check, which runs these benches with `pg_load` and `pins`, took 539 s, and the whole `signoff run` 642 s against 363 s in the CI run of commit fad3f78. `compare_h` is the longest bench, about five minutes for each corner on one core in our runs, with 240 sensitising states of `ling_h_1` on each side.
+The bench screens every sensitising state of both sides at the typical corner and the fanout load. For each arc and edge the state that was slowest in that screen is the only one that runs at 20 fF, and the only one that runs at the slow corner, at both loads. So the typical corner's figures at the fanout load cover every state, while at the slow corner the energy is the mean and the input capacitance the largest over the slowest states alone. Leakage covers every legal state at both corners. Each figure is ours over the kit's, so a ratio below 1 is ours faster, smaller or more frugal. The ratios are `stretch` rows of the signoff configuration with a goal of at most 1, and they gate nothing. CI prints them in signoff's verdict and prints the tables below from the same runs (`python -m ling.compare report`).
 
-Every sensitising state runs at the fanout load. The capacitor load runs only the state that was slowest at the fanout load for each arc and edge, to save time on `ling_h_1`. Each figure is ours over the kit's, so a ratio below 1 is ours faster, smaller or more frugal. The ratios are `stretch` rows of the signoff configuration with a goal of at most 1, and they gate nothing. CI prints them in signoff's verdict and prints the tables below from the same runs (`python -m ling.compare report`).
+signoff runs the benches of the two corners side by side where it has two cores, so the screen is made once for both. It comes in parts, one for each side and input pin, in `build/compare/screen/CELL/`. A bench goes through the parts, largest first, under a file lock (`fcntl`) for each. It reads a part that is there, makes one that is not, passes over one that the other bench is making, and at the end waits for those. Each part carries a SHA-256 digest of both sides' netlists, the typical corner's model lines and the bench's settings, the characteriser's source among them. The screen is simulated with the typical corner's model lines as the characteriser writes them, not with the header that signoff hands the bench, so that the bench of either corner can make it. A part with another digest is made again. A part that cannot be read whole, or lacks a state, edge or figure, fails the bench with its path.
+
+`signoff sim signoff/ling.toml BENCH` for the four benches one after the other, under `taskset -c 4,5` on our 8-core machine with other runs on the other cores, took 14.3 s for `compare_pg`, 151.7 s for `compare_h`, 10.1 s for `compare_mand` and 15.2 s for `compare_sumsel`, 191 s in all, with no screen on disk at the start. Times on this machine vary by up to a fifth from run to run, since other runs share it. `compare_h` is the longest. Its screen, 240 states of each side with both edges, took 109 s of both cores, and the leakage of its 256 legal states 10 to 20 s for each side and corner. `signoff run signoff/ling.toml --only spec` under `taskset -c 4,5` on the same tree, with an empty screen store, took 145 s for the `spec` check, which runs these benches with `pg_load` and `pins`. The four compare benches ran from 4 s to 144 s of it, each with its two corners side by side, and both corners made parts of the screens of `ling_pg_1`, `ling_h_1` and `ling_sumsel_1`.
 
 Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion. At the bench's own 0.06 ns edge the same hand figure is 1.66 times short, since a step model leaves out the ramp. That case stays in as a listed miss, with its row in `signoff/pending`.
 
 ## Results
 
-The tables are written by `python -m ling.compare report` from the benches' results. These come from the CI run of commit 72071fe on a clean clone under `taskset -c 0,1`, and `make comparison` on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
+The tables are written by `python -m ling.compare report` from the benches' results. These come from `signoff sim signoff/ling.toml BENCH` for each of the four benches on the working tree of the change that brought the typical screen, before it was committed, on our 8-core machine under `taskset -c 4,5`. `signoff run --only spec` on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
+
+Against the CI run of commit 72071fe, which ran every state at both corners with the earlier time steps and fixed windows, 142 of the 148 ratios moved by at most 0.02. The capacitance of `C_N` of `ling_mand_1` at the typical corner went from 2.35 to 2.32. The previous decks with only the new time steps gave 2.346, so most of the move comes from the charge now ending at the settled end, which leaves out about 1% of the charge into our `C_N`. The other five are slow-corner figures that now cover only the slowest states. The capacitance of `B1` of `ling_h_1` went from 2.16 to 2.40, since the state that draws the most charge into the kit's `B1` is not among the slowest. For the same reason on our side, `B2` went from 2.12 to 2.00, and `E` and `T_N` of `ling_sumsel_1` from 1.62 to 1.36 and from 2.85 to 2.15. The energy ratio of `ling_sumsel_1` went from 1.41 to 1.49. The slowest states tend to be those that charge the most inner nodes, so the slow corner's energies are now well above a mean over every state. Ours of `ling_h_1` is 24.6 fJ against 20.4 fJ over every state in a run of the same decks before this change, near the typical corner's 25.5 fJ despite the lower supply. Read the slow corner's energy and capacitance as figures of the slowest states, and the typical corner's as those of the whole cell.
 
 ### Outputs
 
 | Cell | Output | Corner | Delay, fanout (ps) | Kit | Ratio | Delay, 20 fF (ps) | Kit | Ratio | Transition, 20 fF (ps) | Kit | Ratio | Energy, fanout (fJ) | Kit | Ratio |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| `ling_h_1` | `H_N` | typ_1p20V_25C | 327 | 300 | 1.09 | 392 | 394 | 0.99 | 330 | 321 | 1.03 | 26.2 | 19.8 | 1.32 |
-| `ling_h_1` | `H_N` | slow_1p08V_125C | 496 | 458 | 1.08 | 603 | 612 | 0.99 | 506 | 498 | 1.02 | 20.8 | 15.8 | 1.32 |
-| `ling_mand_1` | `Y` | typ_1p20V_25C | 196 | 271 | 0.72 | 249 | 396 | 0.63 | 198 | 391 | 0.51 | 21.5 | 16.1 | 1.34 |
-| `ling_mand_1` | `Y` | slow_1p08V_125C | 292 | 409 | 0.71 | 380 | 615 | 0.62 | 310 | 608 | 0.51 | 17.2 | 12.7 | 1.35 |
-| `ling_pg_1` | `G_N` | typ_1p20V_25C | 76 | 81 | 0.93 | 111 | 126 | 0.88 | 108 | 123 | 0.88 | 26.6 | 24.5 | 1.08 |
-| `ling_pg_1` | `G_N` | slow_1p08V_125C | 108 | 118 | 0.92 | 170 | 195 | 0.87 | 167 | 203 | 0.83 | 21.2 | 19.4 | 1.09 |
-| `ling_pg_1` | `T_N` | typ_1p20V_25C | 85 | 100 | 0.85 | 137 | 163 | 0.84 | 148 | 181 | 0.82 | 29.8 | 27.9 | 1.07 |
-| `ling_pg_1` | `T_N` | slow_1p08V_125C | 123 | 144 | 0.86 | 208 | 247 | 0.84 | 230 | 281 | 0.82 | 23.8 | 22.2 | 1.07 |
-| `ling_pg_1` | `P` | typ_1p20V_25C | 123 | 136 | 0.91 | 178 | 198 | 0.90 | 171 | 189 | 0.91 | 28.2 | 26.2 | 1.08 |
-| `ling_pg_1` | `P` | slow_1p08V_125C | 180 | 200 | 0.90 | 269 | 301 | 0.89 | 266 | 293 | 0.91 | 22.5 | 20.8 | 1.08 |
-| `ling_sumsel_1` | `S` | typ_1p20V_25C | 239 | 222 | 1.07 | 301 | 260 | 1.16 | 280 | 130 | 2.15 | 25.4 | 18.2 | 1.39 |
-| `ling_sumsel_1` | `S` | slow_1p08V_125C | 362 | 340 | 1.07 | 464 | 410 | 1.13 | 436 | 214 | 2.04 | 20.4 | 14.5 | 1.41 |
+| `ling_h_1` | `H_N` | typ_1p20V_25C | 327 | 300 | 1.09 | 392 | 394 | 0.99 | 331 | 321 | 1.03 | 25.5 | 19.5 | 1.31 |
+| `ling_h_1` | `H_N` | slow_1p08V_125C | 496 | 458 | 1.08 | 603 | 612 | 0.99 | 507 | 498 | 1.02 | 24.6 | 18.8 | 1.31 |
+| `ling_mand_1` | `Y` | typ_1p20V_25C | 196 | 271 | 0.72 | 249 | 397 | 0.63 | 199 | 392 | 0.51 | 20.9 | 15.8 | 1.32 |
+| `ling_mand_1` | `Y` | slow_1p08V_125C | 292 | 409 | 0.71 | 379 | 615 | 0.62 | 310 | 608 | 0.51 | 16.7 | 12.6 | 1.33 |
+| `ling_pg_1` | `G_N` | typ_1p20V_25C | 76 | 81 | 0.93 | 111 | 126 | 0.88 | 108 | 123 | 0.88 | 26.3 | 24.3 | 1.08 |
+| `ling_pg_1` | `G_N` | slow_1p08V_125C | 108 | 118 | 0.92 | 170 | 195 | 0.87 | 167 | 203 | 0.82 | 21.0 | 19.2 | 1.09 |
+| `ling_pg_1` | `T_N` | typ_1p20V_25C | 85 | 100 | 0.85 | 137 | 163 | 0.84 | 148 | 181 | 0.82 | 29.4 | 27.5 | 1.07 |
+| `ling_pg_1` | `T_N` | slow_1p08V_125C | 123 | 144 | 0.86 | 208 | 247 | 0.84 | 230 | 281 | 0.82 | 23.4 | 21.9 | 1.07 |
+| `ling_pg_1` | `P` | typ_1p20V_25C | 123 | 136 | 0.91 | 178 | 198 | 0.90 | 172 | 189 | 0.91 | 27.8 | 25.9 | 1.07 |
+| `ling_pg_1` | `P` | slow_1p08V_125C | 180 | 200 | 0.90 | 269 | 301 | 0.89 | 266 | 293 | 0.91 | 22.2 | 20.5 | 1.08 |
+| `ling_sumsel_1` | `S` | typ_1p20V_25C | 239 | 222 | 1.08 | 301 | 260 | 1.16 | 280 | 131 | 2.14 | 24.7 | 18.0 | 1.37 |
+| `ling_sumsel_1` | `S` | slow_1p08V_125C | 362 | 340 | 1.07 | 464 | 410 | 1.13 | 437 | 215 | 2.03 | 26.0 | 17.5 | 1.49 |
 
 ### Arcs, at the fanout load
 
@@ -76,7 +80,7 @@ The tables are written by `python -m ling.compare report` from the benches' resu
 | `ling_h_1` | B1 to H_N | slow_1p08V_125C | 496 | 458 | 1.08 |
 | `ling_h_1` | B2 to H_N | typ_1p20V_25C | 276 | 227 | 1.22 |
 | `ling_h_1` | B2 to H_N | slow_1p08V_125C | 418 | 344 | 1.22 |
-| `ling_h_1` | B3 to H_N | typ_1p20V_25C | 199 | 205 | 0.97 |
+| `ling_h_1` | B3 to H_N | typ_1p20V_25C | 200 | 205 | 0.97 |
 | `ling_h_1` | B3 to H_N | slow_1p08V_125C | 299 | 305 | 0.98 |
 | `ling_mand_1` | A to Y | typ_1p20V_25C | 196 | 240 | 0.82 |
 | `ling_mand_1` | A to Y | slow_1p08V_125C | 292 | 364 | 0.80 |
@@ -84,13 +88,13 @@ The tables are written by `python -m ling.compare report` from the benches' resu
 | `ling_mand_1` | B_N to Y | slow_1p08V_125C | 238 | 309 | 0.77 |
 | `ling_mand_1` | C_N to Y | typ_1p20V_25C | 148 | 271 | 0.55 |
 | `ling_mand_1` | C_N to Y | slow_1p08V_125C | 223 | 409 | 0.54 |
-| `ling_mand_1` | D_N to Y | typ_1p20V_25C | 130 | 217 | 0.60 |
+| `ling_mand_1` | D_N to Y | typ_1p20V_25C | 130 | 218 | 0.60 |
 | `ling_mand_1` | D_N to Y | slow_1p08V_125C | 196 | 326 | 0.60 |
 | `ling_mand_1` | E_N to Y | typ_1p20V_25C | 103 | 221 | 0.47 |
 | `ling_mand_1` | E_N to Y | slow_1p08V_125C | 155 | 330 | 0.47 |
-| `ling_pg_1` | A to G_N | typ_1p20V_25C | 69 | 78 | 0.88 |
+| `ling_pg_1` | A to G_N | typ_1p20V_25C | 68 | 78 | 0.88 |
 | `ling_pg_1` | A to G_N | slow_1p08V_125C | 96 | 112 | 0.86 |
-| `ling_pg_1` | A to P | typ_1p20V_25C | 123 | 135 | 0.91 |
+| `ling_pg_1` | A to P | typ_1p20V_25C | 123 | 134 | 0.91 |
 | `ling_pg_1` | A to P | slow_1p08V_125C | 180 | 197 | 0.91 |
 | `ling_pg_1` | A to T_N | typ_1p20V_25C | 82 | 100 | 0.82 |
 | `ling_pg_1` | A to T_N | slow_1p08V_125C | 114 | 144 | 0.79 |
@@ -98,61 +102,61 @@ The tables are written by `python -m ling.compare report` from the benches' resu
 | `ling_pg_1` | B to G_N | slow_1p08V_125C | 108 | 118 | 0.92 |
 | `ling_pg_1` | B to P | typ_1p20V_25C | 123 | 136 | 0.91 |
 | `ling_pg_1` | B to P | slow_1p08V_125C | 180 | 200 | 0.90 |
-| `ling_pg_1` | B to T_N | typ_1p20V_25C | 85 | 96 | 0.89 |
+| `ling_pg_1` | B to T_N | typ_1p20V_25C | 85 | 96 | 0.88 |
 | `ling_pg_1` | B to T_N | slow_1p08V_125C | 123 | 137 | 0.90 |
 | `ling_sumsel_1` | C to S | typ_1p20V_25C | 215 | 192 | 1.12 |
 | `ling_sumsel_1` | C to S | slow_1p08V_125C | 325 | 294 | 1.11 |
 | `ling_sumsel_1` | E to S | typ_1p20V_25C | 209 | 120 | 1.74 |
-| `ling_sumsel_1` | E to S | slow_1p08V_125C | 314 | 176 | 1.79 |
+| `ling_sumsel_1` | E to S | slow_1p08V_125C | 315 | 176 | 1.79 |
 | `ling_sumsel_1` | G to S | typ_1p20V_25C | 239 | 190 | 1.26 |
 | `ling_sumsel_1` | G to S | slow_1p08V_125C | 362 | 290 | 1.25 |
-| `ling_sumsel_1` | T_N to S | typ_1p20V_25C | 234 | 222 | 1.05 |
-| `ling_sumsel_1` | T_N to S | slow_1p08V_125C | 355 | 340 | 1.04 |
+| `ling_sumsel_1` | T_N to S | typ_1p20V_25C | 234 | 222 | 1.06 |
+| `ling_sumsel_1` | T_N to S | slow_1p08V_125C | 355 | 340 | 1.05 |
 
 ### Input pins, at the fanout load
 
 | Cell | Pin | Corner | Capacitance (fF) | Kit | Ratio |
 | --- | --- | --- | ---: | ---: | ---: |
-| `ling_h_1` | `A0` | typ_1p20V_25C | 5.6 | 3.5 | 1.57 |
+| `ling_h_1` | `A0` | typ_1p20V_25C | 5.6 | 3.6 | 1.56 |
 | `ling_h_1` | `A0` | slow_1p08V_125C | 5.3 | 3.4 | 1.54 |
-| `ling_h_1` | `B0` | typ_1p20V_25C | 5.5 | 3.2 | 1.72 |
-| `ling_h_1` | `B0` | slow_1p08V_125C | 5.3 | 3.1 | 1.70 |
-| `ling_h_1` | `A1` | typ_1p20V_25C | 10.6 | 6.7 | 1.60 |
-| `ling_h_1` | `A1` | slow_1p08V_125C | 10.2 | 6.4 | 1.58 |
-| `ling_h_1` | `B1` | typ_1p20V_25C | 12.3 | 5.6 | 2.18 |
-| `ling_h_1` | `B1` | slow_1p08V_125C | 11.7 | 5.4 | 2.16 |
-| `ling_h_1` | `A2` | typ_1p20V_25C | 10.5 | 5.9 | 1.78 |
-| `ling_h_1` | `A2` | slow_1p08V_125C | 10.0 | 5.7 | 1.76 |
-| `ling_h_1` | `B2` | typ_1p20V_25C | 12.3 | 5.8 | 2.13 |
-| `ling_h_1` | `B2` | slow_1p08V_125C | 11.7 | 5.5 | 2.12 |
-| `ling_h_1` | `A3` | typ_1p20V_25C | 4.8 | 3.1 | 1.53 |
-| `ling_h_1` | `A3` | slow_1p08V_125C | 4.6 | 3.0 | 1.53 |
+| `ling_h_1` | `B0` | typ_1p20V_25C | 5.5 | 3.2 | 1.71 |
+| `ling_h_1` | `B0` | slow_1p08V_125C | 5.3 | 3.1 | 1.68 |
+| `ling_h_1` | `A1` | typ_1p20V_25C | 10.6 | 6.7 | 1.58 |
+| `ling_h_1` | `A1` | slow_1p08V_125C | 10.1 | 6.5 | 1.56 |
+| `ling_h_1` | `B1` | typ_1p20V_25C | 12.3 | 5.7 | 2.16 |
+| `ling_h_1` | `B1` | slow_1p08V_125C | 11.5 | 4.8 | 2.40 |
+| `ling_h_1` | `A2` | typ_1p20V_25C | 10.4 | 5.9 | 1.76 |
+| `ling_h_1` | `A2` | slow_1p08V_125C | 9.8 | 5.7 | 1.74 |
+| `ling_h_1` | `B2` | typ_1p20V_25C | 12.2 | 5.8 | 2.11 |
+| `ling_h_1` | `B2` | slow_1p08V_125C | 11.2 | 5.6 | 2.00 |
+| `ling_h_1` | `A3` | typ_1p20V_25C | 4.8 | 3.1 | 1.52 |
+| `ling_h_1` | `A3` | slow_1p08V_125C | 4.6 | 3.0 | 1.52 |
 | `ling_h_1` | `B3` | typ_1p20V_25C | 4.5 | 3.2 | 1.38 |
 | `ling_h_1` | `B3` | slow_1p08V_125C | 4.3 | 3.1 | 1.38 |
-| `ling_mand_1` | `A` | typ_1p20V_25C | 3.3 | 3.1 | 1.07 |
-| `ling_mand_1` | `A` | slow_1p08V_125C | 3.1 | 2.9 | 1.07 |
+| `ling_mand_1` | `A` | typ_1p20V_25C | 3.3 | 3.1 | 1.06 |
+| `ling_mand_1` | `A` | slow_1p08V_125C | 3.2 | 2.9 | 1.07 |
 | `ling_mand_1` | `B_N` | typ_1p20V_25C | 5.9 | 3.2 | 1.83 |
 | `ling_mand_1` | `B_N` | slow_1p08V_125C | 5.6 | 3.1 | 1.82 |
-| `ling_mand_1` | `C_N` | typ_1p20V_25C | 5.9 | 2.5 | 2.35 |
-| `ling_mand_1` | `C_N` | slow_1p08V_125C | 5.6 | 2.4 | 2.32 |
-| `ling_mand_1` | `D_N` | typ_1p20V_25C | 5.9 | 3.1 | 1.87 |
-| `ling_mand_1` | `D_N` | slow_1p08V_125C | 5.6 | 3.0 | 1.86 |
-| `ling_mand_1` | `E_N` | typ_1p20V_25C | 6.1 | 3.0 | 2.05 |
+| `ling_mand_1` | `C_N` | typ_1p20V_25C | 5.9 | 2.5 | 2.32 |
+| `ling_mand_1` | `C_N` | slow_1p08V_125C | 5.6 | 2.4 | 2.30 |
+| `ling_mand_1` | `D_N` | typ_1p20V_25C | 5.8 | 3.1 | 1.87 |
+| `ling_mand_1` | `D_N` | slow_1p08V_125C | 5.6 | 3.0 | 1.85 |
+| `ling_mand_1` | `E_N` | typ_1p20V_25C | 6.1 | 3.0 | 2.04 |
 | `ling_mand_1` | `E_N` | slow_1p08V_125C | 5.9 | 2.9 | 2.06 |
-| `ling_pg_1` | `A` | typ_1p20V_25C | 12.8 | 10.6 | 1.21 |
-| `ling_pg_1` | `A` | slow_1p08V_125C | 12.3 | 10.1 | 1.22 |
-| `ling_pg_1` | `B` | typ_1p20V_25C | 13.1 | 10.0 | 1.30 |
-| `ling_pg_1` | `B` | slow_1p08V_125C | 12.5 | 9.6 | 1.30 |
+| `ling_pg_1` | `A` | typ_1p20V_25C | 12.8 | 10.6 | 1.20 |
+| `ling_pg_1` | `A` | slow_1p08V_125C | 12.3 | 10.2 | 1.21 |
+| `ling_pg_1` | `B` | typ_1p20V_25C | 13.1 | 10.1 | 1.30 |
+| `ling_pg_1` | `B` | slow_1p08V_125C | 12.5 | 9.7 | 1.29 |
 | `ling_sumsel_1` | `E` | typ_1p20V_25C | 8.1 | 5.0 | 1.62 |
-| `ling_sumsel_1` | `E` | slow_1p08V_125C | 7.8 | 4.8 | 1.62 |
-| `ling_sumsel_1` | `G` | typ_1p20V_25C | 8.5 | 3.2 | 2.62 |
-| `ling_sumsel_1` | `G` | slow_1p08V_125C | 8.1 | 3.1 | 2.61 |
-| `ling_sumsel_1` | `T_N` | typ_1p20V_25C | 8.7 | 3.1 | 2.84 |
-| `ling_sumsel_1` | `T_N` | slow_1p08V_125C | 8.4 | 3.0 | 2.85 |
-| `ling_sumsel_1` | `C` | typ_1p20V_25C | 6.4 | 3.1 | 2.02 |
-| `ling_sumsel_1` | `C` | slow_1p08V_125C | 6.1 | 3.0 | 2.02 |
+| `ling_sumsel_1` | `E` | slow_1p08V_125C | 6.6 | 4.8 | 1.36 |
+| `ling_sumsel_1` | `G` | typ_1p20V_25C | 8.5 | 3.3 | 2.60 |
+| `ling_sumsel_1` | `G` | slow_1p08V_125C | 8.1 | 3.1 | 2.59 |
+| `ling_sumsel_1` | `T_N` | typ_1p20V_25C | 8.7 | 3.1 | 2.82 |
+| `ling_sumsel_1` | `T_N` | slow_1p08V_125C | 6.4 | 3.0 | 2.15 |
+| `ling_sumsel_1` | `C` | typ_1p20V_25C | 6.3 | 3.2 | 2.00 |
+| `ling_sumsel_1` | `C` | slow_1p08V_125C | 6.1 | 3.0 | 2.00 |
 | `ling_sumsel_1` | `C_N` | typ_1p20V_25C | 5.3 |  |  |
-| `ling_sumsel_1` | `C_N` | slow_1p08V_125C | 5.1 |  |  |
+| `ling_sumsel_1` | `C_N` | slow_1p08V_125C | 1.9 |  |  |
 
 ### Cells
 
@@ -169,11 +173,11 @@ The tables are written by `python -m ling.compare report` from the benches' resu
 
 ## What the ratios mean for the adder
 
-`ling_pg_1` earns its place. It is 7 to 21% faster than the three kit cells on every arc, at both corners and both loads, for 31% more area, 21 to 30% more input capacitance, 7 to 9% more energy and about a quarter more leakage. The cost is the XOR's own first stage, four transistors that keep `P` as fast with 20 fF on `G_N` and `T_N` as with nothing there (the spec row `pg_load`).
+`ling_pg_1` earns its place. It is 7 to 21% faster than the three kit cells on every arc, at both corners and both loads, for 31% more area, 20 to 30% more input capacitance, 7 to 9% more energy and about a quarter more leakage. The cost is the XOR's own first stage, four transistors that keep `P` as fast with 20 fF on `G_N` and `T_N` as with nothing there (the spec row `pg_load`).
 
-`ling_mand_1` is 18 to 55% faster than `sg13g2_nand2b_1` and `sg13g2_nor4_1` on every arc. Every path of the kit's pair has two stages, and the output of `sg13g2_nor4_1` rises through a four-high stack of single fingers, so its transition is twice ours. Our cell pays with 1.8 times the area, up to 2.4 times the capacitance on the `_N` inputs and a third more energy.
+`ling_mand_1` is 18 to 55% faster than `sg13g2_nand2b_1` and `sg13g2_nor4_1` on every arc. Every path of the kit's pair has two stages, and the output of `sg13g2_nor4_1` rises through a four-high stack of single fingers, so its transition is twice ours. Our cell pays with 1.8 times the area, up to 2.3 times the capacitance on the `_N` inputs and a third more energy.
 
-`ling_h_1` is no faster than the kit's three stages. At the fanout it is 8 to 9% slower, and `A2` and `B2` lose by 22 to 24%. At 20 fF the two sides are even. One stage saves two gate delays, but its pull-up is five devices high with two fingers a device, sized only to the rule's limit of twice the resistance of `sg13g2_inv_1`, and its inner nodes charge through that stack. The kit's stages are at most three high. On the path from the operands to the lookahead, `ling_h_1` gives no gain at X1, and its inputs load the operand nets with 1.4 to 2.2 times the kit's capacitance.
+`ling_h_1` is no faster than the kit's three stages. At the fanout it is 8 to 9% slower, and `A2` and `B2` lose by 22 to 24%. At 20 fF the two sides are even. One stage saves two gate delays, but its pull-up is five devices high with two fingers a device, sized only to the rule's limit of twice the resistance of `sg13g2_inv_1`, and its inner nodes charge through that stack. The kit's stages are at most three high. On the path from the operands to the lookahead, `ling_h_1` gives no gain at X1, and its inputs load the operand nets with 1.4 to 2.2 times the kit's capacitance at the typical corner.
 
 `ling_sumsel_1` loses on every arc. The carry arc `C` to `S` is 11 to 12% slower than the kit's `sg13g2_a21oi_1` and `sg13g2_xnor2_1` at the fanout and 18 to 20% slower at 20 fF, `E` to `S` 1.6 to 1.8 times, and the output transition is 1.6 to 2.2 times the kit's. The cell's single stage folds the select and the XOR into four-high PMOS and three-high NMOS paths at the sizing rule's limit, so it drives like a gate of half the strength of the kit's XNOR, and it is 2.4 times the area. Its dual-rail carry saves the inverter that a single-rail XOR would need, but the kit's mapping needs none either, and its two small stages beat our one large one at X1.
 
