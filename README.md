@@ -24,9 +24,9 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default.
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default, and `.ci/run` sets it to the cores it is given (`nproc`).
 
-On two cores a whole `make` takes about 27 minutes, of which the characterisation in `make views` takes 11 and `signoff run` 11. The Python packages take about 570 MB in `.venv`, and `build/` holds about 95 MB after a whole run. These figures come from `.ci/run` on a clean clone of commit 72071fe, run under `taskset -c 0,1`, which took 1604 s in all.
+On two cores a whole `make` takes about 18 minutes, of which the characterisation in `make views` takes 5.5 and `signoff run` 8. These figures come from `.ci/run` on a clean clone of commit f57d345, run under `taskset -c 0,1`, which took 1099 s in all. `doc/ci_time.md` gives every step and its projection to the whole library. The Python packages take about 570 MB in `.venv`, and `build/` held 36 MB after that run.
 
 Every view is written into `build/` first, and signoff checks those fresh files. Its `rebuilt` check compares them with the committed ones in `cells/`, `lef/`, `lib/` and `verilog/`. When a change to the views is meant, `make update-views` copies the fresh views over the committed ones, to be committed with the change.
 
@@ -72,6 +72,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While `sign
 | `benches/` | ngspice decks of our own signoff benches |
 | `flow/` | ORFS configuration, the netlist writer of the routed test block and the pin-access measurement |
 | `tests/` | pytest tests, `faults/` (deliberate test bugs as patches) |
-| `doc/` | design notes, characterisation, the comparison with the kit, pin access, the flexcell study, the design review table and the cell pictures |
+| `doc/` | design notes, characterisation, the comparison with the kit, pin access, CI time, the flexcell study, the design review table and the cell pictures |
 
 GDS, extracted netlists, simulation output and the fresh views stay in `build/` and are never committed.
