@@ -35,13 +35,13 @@ The bench screens every sensitising state of both sides at the typical corner an
 
 signoff runs the benches of the two corners side by side where it has two cores, so the screen is made once for both. It comes in parts, one for each side and input pin, in `build/compare/screen/CELL/`. A bench goes through the parts, largest first, under a file lock (`fcntl`) for each. It reads a part that is there, makes one that is not, passes over one that the other bench is making, and at the end waits for those. Each part carries a SHA-256 digest of both sides' netlists, the typical corner's model lines and the bench's settings, the characteriser's source among them. The screen is simulated with the typical corner's model lines as the characteriser writes them, not with the header that signoff hands the bench, so that the bench of either corner can make it. A part with another digest is made again. A part that cannot be read whole, or lacks a state, edge or figure, fails the bench with its path.
 
-`signoff sim signoff/ling.toml BENCH` for the four benches one after the other, under `taskset -c 4,5` on our 8-core machine with other runs on the other cores, took 14.3 s for `compare_pg`, 151.7 s for `compare_h`, 10.1 s for `compare_mand` and 15.2 s for `compare_sumsel`, 191 s in all, with no screen on disk at the start. Times on this machine vary by up to a fifth from run to run, since other runs share it. `compare_h` is the longest. Its screen, 240 states of each side with both edges, took 109 s of both cores, and the leakage of its 256 legal states 10 to 20 s for each side and corner. `signoff run signoff/ling.toml --only spec` under `taskset -c 4,5` on the same tree, with an empty screen store, took 145 s for the `spec` check, which runs these benches with `pg_load` and `pins`. The four compare benches ran from 4 s to 144 s of it, each with its two corners side by side, and both corners made parts of the screens of `ling_pg_1`, `ling_h_1` and `ling_sumsel_1`.
+`signoff run signoff/ling.toml --only spec` on a clean clone of commit f57d345 under `taskset -c 0,1`, with an empty screen store, took 156 s for the `spec` check, which runs these benches with `pg_load` and `pins`. Our aim was 90 s for the four comparisons, against about 6 minutes before, and we miss it. `compare_h` is the longest, since its screen of 240 states of each side with both edges took 109 s of both cores in a `signoff sim` of `compare_h` under `taskset -c 4,5` on a busier machine, and the leakage of its 256 legal states 10 to 20 s for each side and corner. In that `signoff run` both corners made parts of the screen of every cell, for `ling_h_1` 9 parts at the typical corner and 7 at the slow one.
 
 Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion. At the bench's own 0.06 ns edge the same hand figure is 1.66 times short, since a step model leaves out the ramp. That case stays in as a listed miss, with its row in `signoff/pending`.
 
 ## Results
 
-The tables are written by `python -m ling.compare report` from the benches' results. These come from `signoff sim signoff/ling.toml BENCH` for each of the four benches on the working tree of the change that brought the typical screen, before it was committed, on our 8-core machine under `taskset -c 4,5`. `signoff run --only spec` on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
+The tables are written by `python -m ling.compare report` from the benches' results. These come from the CI run of commit f57d345 on a clean clone under `taskset -c 0,1`, and `signoff sim` of each bench on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
 
 Against the CI run of commit 72071fe, which ran every state at both corners with the earlier time steps and fixed windows, 142 of the 148 ratios moved by at most 0.02. The capacitance of `C_N` of `ling_mand_1` at the typical corner went from 2.35 to 2.32. The previous decks with only the new time steps gave 2.346, so most of the move comes from the charge now ending at the settled end, which leaves out about 1% of the charge into our `C_N`. The other five are slow-corner figures that now cover only the slowest states. The capacitance of `B1` of `ling_h_1` went from 2.16 to 2.40, since the state that draws the most charge into the kit's `B1` is not among the slowest. For the same reason on our side, `B2` went from 2.12 to 2.00, and `E` and `T_N` of `ling_sumsel_1` from 1.62 to 1.36 and from 2.85 to 2.15. The energy ratio of `ling_sumsel_1` went from 1.41 to 1.49. The slowest states tend to be those that charge the most inner nodes, so the slow corner's energies are now well above a mean over every state. Ours of `ling_h_1` is 24.6 fJ against 20.4 fJ over every state in a run of the same decks before this change, near the typical corner's 25.5 fJ despite the lower supply. Read the slow corner's energy and capacitance as figures of the slowest states, and the typical corner's as those of the whole cell.
 
