@@ -403,11 +403,11 @@ class Bench:
 
 def joint_deck(pairs):
     """One deck for (bench, job) pairs of one cell and corner, whatever their related pins."""
-    def circuit(bench):
+    def shared(bench):
         return bench.cell.name, bench.corner, bench.netlist, bench.fanout, bench.models, bench.kit
 
     first = pairs[0][0]
-    if any(circuit(bench) != circuit(first) for bench, _ in pairs):
+    if any(shared(bench) != shared(first) for bench, _ in pairs):
         raise MeasurementError("one deck holds the jobs of one cell, corner, netlist, load and model set")
     lines = first.circuit() + ["", ".control"]
     names = []
