@@ -100,8 +100,8 @@ def test_a_screen_file_reads_back(tmp_path):
     json.dumps(screen_document(delay=-1e-12)),
     json.dumps(screen_document(delay=1.01e-7)),
     json.dumps({"slew": SLEWS[SCREEN_POINT[0]], "load": LOADS[SCREEN_POINT[1]], "rows": [{"cell": "ling_h_1"}]}),
-], ids=["missing", "garbled", "other point", "no rows", "no window", "text delay", "negative delay", "delay past 100 ns",
-                                                             "short row"])
+], ids=["missing", "garbled", "other point", "no rows", "no window", "text delay", "negative delay",
+        "delay past 100 ns", "short row"])
 def test_a_missing_or_garbled_screen_file_fails(tmp_path, text):
     path = tmp_path / SCREEN_FILE
     if text is not None:
