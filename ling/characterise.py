@@ -7,7 +7,7 @@ import re
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import arcs as arc_rules
@@ -258,9 +258,6 @@ class Bench:
     def source(self, name):
         return f"vin{self.cell.inputs.index(name)}"
 
-    def deck(self, jobs):
-        return joint_deck([(self, job) for job in jobs])
-
     def _fanout_lines(self):
         if not self.fanout:
             return []
@@ -420,8 +417,7 @@ def joint_deck(pairs):
 
 def run_jobs(pairs, folder):
     """The Result of each (bench, job) pair, from one ngspice process and its reruns."""
-    pairs = [(bench, Job(job.state, job.slew, job.load, job.settle or initial_settle(job.load + job.gates),
-                         job.gates, job.windows)) for bench, job in pairs]
+    pairs = [(bench, replace(job, settle=job.settle or initial_settle(job.load + job.gates))) for bench, job in pairs]
     results = [None] * len(pairs)
     waiting = list(range(len(pairs)))
     for attempt in range(SETTLE_TRIES):

@@ -50,7 +50,7 @@ def test_a_wrong_kit_name_fails(root):
         characterise.spiceinit("nokit")
     bench = Bench(cell("ling_mand_1"), TYPICAL, root / "build/extracted/ling_mand_1.spice", "A", kit="nokit")
     with pytest.raises(MeasurementError, match="nokit"):
-        bench.deck([Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0)])
+        characterise.joint_deck([(bench, Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0))])
 
 
 def test_the_corners_are_the_specification_s(root):
