@@ -66,10 +66,10 @@ block: $(BLOCK)
 
 $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 	rm -rf build/block
-	$(RUN) -m flow.test_block write build/block
+	$(RUN) -m flow.chain_block write build/block
 	cd build/block && $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/build/block WORKERS=$(WORKERS) > flow.log 2>&1 || { tail -n 30 flow.log; exit 1; }
-	$(RUN) -m flow.test_block check build/block --def build/block/results/ihp-sg13g2/ling_test_block/base/6_final.def
+	$(RUN) -m flow.chain_block check build/block --def build/block/results/ihp-sg13g2/ling_test_block/base/6_final.def
 	$(RUN) -m flow.pin_access measure --threads $(WORKERS)
 	touch $@
 

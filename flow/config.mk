@@ -1,16 +1,16 @@
 # ling_test_block: every ling cell in an R0 row and in an MX row between kit cells.
-# flow/test_block.py writes the netlist, the placement list and the floorplan into WORK_HOME first.
+# flow/chain_block.py writes the netlist, the placement list and the floorplan into WORK_HOME first.
 
 export DESIGN_NAME = ling_test_block
 export PLATFORM = ihp-sg13g2
 
 FLOW_FOLDER := $(abspath $(dir $(DESIGN_CONFIG)))
 LING_ROOT := $(abspath $(FLOW_FOLDER)/..)
-include $(WORK_HOME)/test_block.mk
+include $(WORK_HOME)/chain_block.mk
 
 # netlist as written, no Yosys
-export SYNTH_NETLIST_FILES = $(WORK_HOME)/test_block.v
-export SDC_FILE = $(FLOW_FOLDER)/test_block.sdc
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/chain_block.v
+export SDC_FILE = $(FLOW_FOLDER)/chain_block.sdc
 
 # our views as just built, typical corner
 export ADDITIONAL_LEFS = $(foreach cell,$(BLOCK_CELLS),$(LING_ROOT)/build/lef/$(cell).lef)

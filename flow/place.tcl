@@ -1,4 +1,4 @@
-# Lock the ling instances and their kit neighbours where flow/test_block.py planned them
+# Lock the ling instances and their kit neighbours where flow/chain_block.py planned them
 source $::env(BLOCK_PLACEMENT)
 
 set block [ord::get_db_block]

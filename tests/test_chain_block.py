@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from flow.test_block import (
+from flow.chain_block import (
     KIT_LEF, MINIMUM_ROW_SITES, BlockError, build, check, floorplan_make, library_masters, main, placement_tcl,
     read_def, read_lef, read_placement, verilog,
 )
@@ -344,7 +344,7 @@ def write_run(run):
 def test_write_returns_0_and_fills_the_run_folder(run):
     folder, arguments, _, _ = run
     assert main(["write", str(folder), *arguments]) == 0
-    assert sorted(path.name for path in folder.iterdir()) == ["placement.tcl", "test_block.mk", "test_block.v"]
+    assert sorted(path.name for path in folder.iterdir()) == ["placement.tcl", "chain_block.mk", "chain_block.v"]
 
 
 def test_write_without_a_cell_lef_returns_1(run, tmp_path, capsys):

@@ -192,7 +192,7 @@ def floorplan(block, masters):
 def verilog(block):
     lines = [
         f"// {DESIGN}: every ling cell in an R0 row and in an MX row, between kit cells",
-        "// Written by flow/test_block.py from the cell descriptions in ling/library.py. Do not edit.",
+        "// Written by flow/chain_block.py from the cell descriptions in ling/library.py. Do not edit.",
         f"module {DESIGN} ({', '.join(block.inputs + block.outputs)});",
     ]
     lines += [f"  input {port};" for port in block.inputs]
@@ -210,7 +210,7 @@ def verilog(block):
 
 def placement_tcl(block):
     lines = [
-        "# Written by flow/test_block.py. Do not edit.",
+        "# Written by flow/chain_block.py. Do not edit.",
         "# instance, row from the bottom, site from the row's left end, orientation",
         "set block_placement {",
     ]
@@ -231,7 +231,7 @@ def floorplan_make(block, cells):
         return " ".join(f"{value:.2f}" for value in values)
 
     return "\n".join([
-        "# Written by flow/test_block.py. Do not edit.",
+        "# Written by flow/chain_block.py. Do not edit.",
         f"export BLOCK_CELLS = {' '.join(cell.name for cell in cells)}",
         f"export DIE_AREA = {numbers(0, 0, die_right, die_top)}",
         f"export CORE_AREA = {numbers(core_left, core_bottom, core_right, core_top)}",
@@ -389,9 +389,9 @@ def write(folder, cells, masters, gds_folder):
             raise BlockError(f"{gds_folder}/{cell.name}.gds is missing; run make cells")
     block = build(cells, masters)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "test_block.v").write_text(verilog(block))
+    (folder / "chain_block.v").write_text(verilog(block))
     (folder / "placement.tcl").write_text(placement_tcl(block))
-    (folder / "test_block.mk").write_text(floorplan_make(block, cells))
+    (folder / "chain_block.mk").write_text(floorplan_make(block, cells))
     print(f"{DESIGN}: {len(block.instances)} instances, {block.rows} rows of {block.row_sites} sites")
 
 

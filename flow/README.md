@@ -4,7 +4,7 @@
 
 ## The chain
 
-`flow/test_block.py` writes the structural netlist from `ling.library.CELLS`, in name order, and from each cell's `inputs`, `outputs` and `legal`. Each ling instance has its own row. Every input pin is driven by its own kit cell (`sg13g2_buf_1` or `sg13g2_inv_1`, alternating), and every output pin drives its own kit cell. The kit cells on the outputs of one instance feed the input drivers of the next, shared round robin over its inputs. The first instance takes its inputs from ports, and outputs that the next instance leaves over, with those of the last, become ports. An input pair named by `legal` as `X ^ X_N` is driven by one kit cell on `X` and an `sg13g2_inv_1` from `X`'s net onto `X_N`.
+`flow/chain_block.py` writes the structural netlist from `ling.library.CELLS`, in name order, and from each cell's `inputs`, `outputs` and `legal`. Each ling instance has its own row. Every input pin is driven by its own kit cell (`sg13g2_buf_1` or `sg13g2_inv_1`, alternating), and every output pin drives its own kit cell. The kit cells on the outputs of one instance feed the input drivers of the next, shared round robin over its inputs. The first instance takes its inputs from ports, and outputs that the next instance leaves over, with those of the last, become ports. An input pair named by `legal` as `X ^ X_N` is driven by one kit cell on `X` and an `sg13g2_inv_1` from `X`'s net onto `X_N`.
 
 The driver of the first input abuts the ling instance on its left and the kit cell on its first output abuts it on its right. These three are locked in place before global placement, and the placer puts the rest of the kit cells where it likes. A cell added to the library joins the chain on the next run with no edit here. The writer fails on a cell without inputs or outputs, on a `legal` line that is not a set of `^` pairs of inputs, and on pins that differ from the cell's LEF.
 
@@ -32,14 +32,14 @@ With the four cells of release 2 the block has 60 logic instances (8 ling, 25 bu
 | File | Contents |
 |---|---|
 | `config.mk` | the flow's settings |
-| `test_block.sdc` | a virtual clock of 5 ns, 1 ns input and output delays |
+| `chain_block.sdc` | a virtual clock of 5 ns, 1 ns input and output delays |
 | `make_tracks.tcl` | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
 | `dont_touch.tcl` | the `PRE_FLOORPLAN_TCL` hook, which connects the supplies and sets every instance and net dont_touch |
 | `place.tcl` | the `POST_FLOORPLAN_TCL` hook, which locks the planned instances |
-| `test_block.py` | the netlist writer and the check of the routed block |
+| `chain_block.py` | the netlist writer and the check of the routed block |
 | `pin_access.tcl`, `pin_access.py` | the pin-access measurement on the routed block, and the check that signoff's bench `pins` runs on its result |
 
-The writer also puts `test_block.v`, `placement.tcl` and `test_block.mk` (the cell list, die and core) into `build/block/`. The results are in `build/block/results/ihp-sg13g2/ling_test_block/base/`, and signoff reads `6_final.odb` and `6_final.gds` from there.
+The writer also puts `chain_block.v`, `placement.tcl` and `chain_block.mk` (the cell list, die and core) into `build/block/`. The results are in `build/block/results/ihp-sg13g2/ling_test_block/base/`, and signoff reads `6_final.odb` and `6_final.gds` from there.
 
 ## Settings
 
