@@ -344,7 +344,7 @@ def write_run(run):
 def test_write_returns_0_and_fills_the_run_folder(run):
     folder, arguments, _, _ = run
     assert main(["write", str(folder), *arguments]) == 0
-    assert sorted(path.name for path in folder.iterdir()) == ["placement.tcl", "chain_block.mk", "chain_block.v"]
+    assert sorted(path.name for path in folder.iterdir()) == ["chain_block.mk", "chain_block.v", "placement.tcl"]
 
 
 def test_write_without_a_cell_lef_returns_1(run, tmp_path, capsys):
