@@ -27,3 +27,14 @@ def drawn(tmp_path_factory):
         layout.to_gds(path)
         result[name] = (description, layout, path)
     return result
+
+
+@pytest.fixture(scope="session")
+def built():
+    """A file that make test builds before the tests, or a failure that says so."""
+    def path_of(relative):
+        path = ROOT / relative
+        if not path.exists():
+            pytest.fail(f"{relative} is missing; make test builds it (make views, make block)", pytrace=False)
+        return path
+    return path_of

@@ -43,12 +43,12 @@ def test_a_missing_netlist_fails(tmp_path):
         Characteriser([cell("ling_mand_1")], ["typ_1p20V_25C"], tmp_path, tmp_path / "work", 1).run()
 
 
-def test_a_wrong_kit_name_fails(root):
+def test_a_wrong_kit_name_fails(built):
     with pytest.raises(MeasurementError, match="nokit"):
         characterise.model_lines(TYPICAL, "nokit")
     with pytest.raises(MeasurementError, match="nokit"):
         characterise.spiceinit("nokit")
-    bench = Bench(cell("ling_mand_1"), TYPICAL, root / "build/extracted/ling_mand_1.spice", "A", kit="nokit")
+    bench = Bench(cell("ling_mand_1"), TYPICAL, built("build/extracted/ling_mand_1.spice"), "A", kit="nokit")
     with pytest.raises(MeasurementError, match="nokit"):
         characterise.joint_deck([(bench, Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0))])
 
@@ -110,8 +110,8 @@ def fake_values(number, bench, job, start_r, end_r, start_f, end_f):
     return values
 
 
-def mand_bench(root):
-    return Bench(cell("ling_mand_1"), TYPICAL, root / "build/extracted/ling_mand_1.spice", "A")
+def mand_bench(built):
+    return Bench(cell("ling_mand_1"), TYPICAL, built("build/extracted/ling_mand_1.spice"), "A")
 
 
 def judge(bench, job, *levels, drop=(), changes=None):
@@ -124,59 +124,59 @@ def judge(bench, job, *levels, drop=(), changes=None):
 MAND_STATE = (("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0))
 
 
-def test_energy_is_the_charge_to_the_settled_end_less_leakage(root):
+def test_energy_is_the_charge_to_the_settled_end_less_leakage(built):
     # 1 fC from VDD in 0.5 ns, of which 0.2 nA leaks: (1e-15 - 2e-10 * 5e-10) C times 1.2 V
-    result = judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0)
+    result = judge(mand_bench(built), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0)
     assert result.energy["r"] == pytest.approx((1e-15 - 1e-19) * 1.2)
     assert result.settled == {"r": 5e-10, "f": 5e-10}
 
 
-def test_a_job_of_one_window_has_figures_of_that_window_only(root):
-    result = judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0, windows="f"), 0.0, 1.2, 1.2, 0.0)
+def test_a_job_of_one_window_has_figures_of_that_window_only(built):
+    result = judge(mand_bench(built), Job(MAND_STATE, 0.06, 0.001, 1.0, windows="f"), 0.0, 1.2, 1.2, 0.0)
     assert set(result.delays) == {("Y", "f")} and set(result.energy) == {"f"}
     assert set(result.charges) == {("A", "f")}
 
 
 @pytest.mark.parametrize("settled", [0.0, -1e-10, 2e-6], ids=["zero", "negative", "too long"])
-def test_an_implausible_settling_time_fails(root, settled):
+def test_an_implausible_settling_time_fails(built, settled):
     with pytest.raises(MeasurementError, match="settling"):
-        judge(mand_bench(root), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0,
+        judge(mand_bench(built), Job(MAND_STATE, 0.06, 0.001, 1.0), 0.0, 1.2, 1.2, 0.0,
               changes={"z0r": settled})
 
 
-def test_the_window_stops_where_inputs_and_outputs_reach_their_rails(root):
+def test_the_window_stops_where_inputs_and_outputs_reach_their_rails(built):
     # A rising with the _N inputs low: Y rises, and the breakpoint waits for both
-    line = mand_bench(root).stop_line(MAND_STATE, 1)
+    line = mand_bench(built).stop_line(MAND_STATE, 1)
     assert line == "stop when v(A) > 1.176 when v(Y) > 1.176"
-    assert mand_bench(root).stop_line(MAND_STATE, 0) == "stop when v(A) < 0.024 when v(Y) < 0.024"
+    assert mand_bench(built).stop_line(MAND_STATE, 0) == "stop when v(A) < 0.024 when v(Y) < 0.024"
 
 
-def test_an_output_that_starts_at_the_wrong_rail_fails(root):
+def test_an_output_that_starts_at_the_wrong_rail_fails(built):
     # A rises with the _N inputs low, so Y starts low and ends high
-    bench = mand_bench(root)
+    bench = mand_bench(built)
     job = Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0)
     assert judge(bench, job, 0.0, 1.2, 1.2, 0.0) is not None
     with pytest.raises(MeasurementError, match="starts at"):
         judge(bench, job, 1.2, 0.0, 0.0, 1.2, drop=("d0_0r", "d0_0f"))
 
 
-def test_an_output_just_short_of_its_rail_has_not_settled(root):
-    bench = mand_bench(root)
+def test_an_output_just_short_of_its_rail_has_not_settled(built):
+    bench = mand_bench(built)
     job = Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0)
     short = 1.2 * (1 - characterise.SETTLED) - 0.001
     assert judge(bench, job, 0.0, short, 1.2, 0.0, drop=("d0_0r",)) is None
     assert judge(bench, job, 0.0, short + 0.002, 1.2, 0.0) is not None
 
 
-def test_a_missing_delay_of_a_settled_output_fails(root):
-    bench = mand_bench(root)
+def test_a_missing_delay_of_a_settled_output_fails(built):
+    bench = mand_bench(built)
     job = Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001, 1.0)
     with pytest.raises(MeasurementError, match="s0_0f"):
         judge(bench, job, 0.0, 1.2, 1.2, 0.0, drop=("s0_0f",))
 
 
-def test_an_output_that_never_settles_fails_after_the_tries(root, monkeypatch, tmp_path):
-    bench = mand_bench(root)
+def test_an_output_that_never_settles_fails_after_the_tries(built, monkeypatch, tmp_path):
+    bench = mand_bench(built)
     job = Job((("B_N", 0), ("C_N", 0), ("D_N", 0), ("E_N", 0)), 0.06, 0.001)
     decks = []
 
@@ -288,9 +288,9 @@ def fine_step_cases():
 
 @pytest.mark.parametrize("name, corner, pin, state, points", fine_step_cases(),
                          ids=["ling_pg_1-typical-every point", "ling_h_1-slow-grid corners"])
-def test_the_step_keeps_delays_near_a_fine_step(root, tmp_path, monkeypatch, name, corner, pin, state, points):
+def test_the_step_keeps_delays_near_a_fine_step(built, tmp_path, monkeypatch, name, corner, pin, state, points):
     # A second simulation with a 1 ps largest step and the same tolerances
-    bench = Bench(cell(name), CORNERS[corner], root / f"build/extracted/{name}.spice", pin)
+    bench = Bench(cell(name), CORNERS[corner], built(f"build/extracted/{name}.spice"), pin)
     jobs = [Job(state, slew, load) for slew, load in points]
     chosen = bench.run(jobs, tmp_path / "chosen")
     monkeypatch.setattr(Job, "step", lambda job: 0.001)
@@ -302,11 +302,11 @@ def test_the_step_keeps_delays_near_a_fine_step(root, tmp_path, monkeypatch, nam
             assert abs(ours.slews[key] - reference.slews[key]) < 2e-12
 
 
-def test_energy_does_not_depend_on_how_long_the_window_runs(root, tmp_path, monkeypatch):
+def test_energy_does_not_depend_on_how_long_the_window_runs(built, tmp_path, monkeypatch):
     # ling_h_1 A0 at the slow corner's heaviest point, where the tail of a
     # fixed span would count most: a window cut at settling against one twice as long
     name, corner, pin, state, _ = fine_step_cases()[1]
-    bench = Bench(cell(name), CORNERS[corner], root / f"build/extracted/{name}.spice", pin)
+    bench = Bench(cell(name), CORNERS[corner], built(f"build/extracted/{name}.spice"), pin)
     (cut,) = bench.run([Job(state, SLEWS[-1], LOADS[-1])], tmp_path / "cut")
     monkeypatch.setattr(Bench, "stop_line", lambda self, state, level: "")
     ramp = Job(state, SLEWS[-1], LOADS[-1]).ramp
@@ -319,7 +319,7 @@ def test_energy_does_not_depend_on_how_long_the_window_runs(root, tmp_path, monk
             internal_energy(cut, window, LOADS[-1] * 1e-12, CORNERS[corner].vdd), rel=0.02)
 
 
-def test_an_edge_right_after_a_cut_window_would_be_fast(root, tmp_path):
+def test_an_edge_right_after_a_cut_window_would_be_fast(built, tmp_path):
     # ling_h_1 A0 falling, so H_N rises through the five-high PMOS ladder, at
     # the typical corner's lightest point. Our edge starts from its operating
     # point. The same edge right after the rising window's settled end finds
@@ -327,7 +327,7 @@ def test_an_edge_right_after_a_cut_window_would_be_fast(root, tmp_path):
     # 5% or 2 ps that signoff allows.
     name, _, pin, state, _ = fine_step_cases()[1]
     corner = CORNERS["typ_1p20V_25C"]
-    bench = Bench(cell(name), corner, root / f"build/extracted/{name}.spice", pin)
+    bench = Bench(cell(name), corner, built(f"build/extracted/{name}.spice"), pin)
     job = Job(state, SLEWS[0], LOADS[0])
     (isolated,) = bench.run([job], tmp_path / "isolated")
 
@@ -351,7 +351,7 @@ def test_an_edge_right_after_a_cut_window_would_be_fast(root, tmp_path):
 
 @pytest.mark.parametrize("printed, message", [("", "printed no"), ("leak0 = -1e-12\nleak1 = 1e-10\n", "not plausible")],
                          ids=["missing", "negative"])
-def test_a_missing_or_negative_leakage_fails(root, monkeypatch, tmp_path, printed, message):
+def test_a_missing_or_negative_leakage_fails(monkeypatch, tmp_path, printed, message):
     description = Cell(name="ling_test_1", inputs=["A"], outputs={"Y": "!A"},
                        stages=[Stage("Y", pulldown="A", pullup="A")], nmos_width=0.74, pmos_width=1.12, rows=None)
     netlist = tmp_path / "ling_test_1.spice"
@@ -361,7 +361,7 @@ def test_a_missing_or_negative_leakage_fails(root, monkeypatch, tmp_path, printe
         characterise.leakage(description, TYPICAL, netlist, tmp_path / "work")
 
 
-def test_leakage_gives_every_state_its_when(root, monkeypatch, tmp_path):
+def test_leakage_gives_every_state_its_when(monkeypatch, tmp_path):
     description = Cell(name="ling_test_1", inputs=["A"], outputs={"Y": "!A"},
                        stages=[Stage("Y", pulldown="A", pullup="A")], nmos_width=0.74, pmos_width=1.12, rows=None)
     netlist = tmp_path / "ling_test_1.spice"
@@ -370,8 +370,8 @@ def test_leakage_gives_every_state_its_when(root, monkeypatch, tmp_path):
     assert characterise.leakage(description, TYPICAL, netlist, tmp_path / "work") == [("!A", 2e-10), ("A", 4e-10)]
 
 
-def test_a_joint_deck_gives_each_pin_the_figures_of_its_own_deck(root, tmp_path):
-    netlist = root / "build/extracted/ling_pg_1.spice"
+def test_a_joint_deck_gives_each_pin_the_figures_of_its_own_deck(built, tmp_path):
+    netlist = built("build/extracted/ling_pg_1.spice")
     benches = [Bench(cell("ling_pg_1"), TYPICAL, netlist, pin) for pin in ("A", "B")]
     jobs = [Job((("B", 1),), 0.06, 0.005), Job((("A", 0),), 0.15, 0.015, windows="f")]
     together = characterise.run_jobs(list(zip(benches, jobs)), tmp_path / "together")
@@ -380,10 +380,10 @@ def test_a_joint_deck_gives_each_pin_the_figures_of_its_own_deck(root, tmp_path)
         assert together[number].delays == alone.delays and together[number].energy == alone.energy
 
 
-def test_a_joint_deck_of_two_cells_fails(root):
-    pg = Bench(cell("ling_pg_1"), TYPICAL, root / "build/extracted/ling_pg_1.spice", "A")
+def test_a_joint_deck_of_two_cells_fails(built):
+    pg = Bench(cell("ling_pg_1"), TYPICAL, built("build/extracted/ling_pg_1.spice"), "A")
     with pytest.raises(MeasurementError, match="one cell"):
-        characterise.joint_deck([(pg, Job((("B", 0),), 0.06, 0.005)), (mand_bench(root), Job(MAND_STATE, 0.06, 0.005))])
+        characterise.joint_deck([(pg, Job((("B", 0),), 0.06, 0.005)), (mand_bench(built), Job(MAND_STATE, 0.06, 0.005))])
 
 
 @pytest.mark.parametrize("order", ["first slowest", "last slowest"])

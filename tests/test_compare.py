@@ -462,8 +462,8 @@ def kit_folder(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def pg_sides(kit_folder, root, tmp_path_factory):
-    return compare.sides(cell("ling_pg_1"), root / "build/extracted/ling_pg_1.spice", corner_lines(TYPICAL),
+def pg_sides(built, kit_folder, tmp_path_factory):
+    return compare.sides(cell("ling_pg_1"), built("build/extracted/ling_pg_1.spice"), corner_lines(TYPICAL),
                          tmp_path_factory.mktemp("sides"), kit_folder)
 
 

@@ -258,12 +258,11 @@ def test_half_or_twice_the_points_fail_the_cross_check(factor):
 
 
 @pytest.mark.parametrize("orientation", ["R0", "MX"])
-def test_openroad_finds_what_geometry_finds_on_ling_mand_1(root, tmp_path, orientation):
-    # needs the routed test block (make block); a missing block fails
-    found = pin_access.run_openroad(pin_access.ODB, orientation, pin_access.ALL_POINTS, tmp_path, 1,
-                                    masters=["ling_mand_1"])[0]
+def test_openroad_finds_what_geometry_finds_on_ling_mand_1(built, tmp_path, orientation):
+    odb = built(pin_access.ODB.relative_to(pin_access.ROOT))
+    found = pin_access.run_openroad(odb, orientation, pin_access.ALL_POINTS, tmp_path, 1, masters=["ling_mand_1"])[0]
     measured = pin_access.points_by_pin(found, "ling_mand_1")
-    lef = (root / "build" / "lef" / "ling_mand_1.lef").read_text()
+    lef = built("build/lef/ling_mand_1.lef").read_text()
     width, height, pins = pin_access.lef_pins(lef, "ling_mand_1", found.units)
     geometric = pin_access.geometric_points(width, height, pins, orientation, rules(), found.units)
 

@@ -18,22 +18,16 @@ CASES = [(corner, name, arc.name, edge) for corner in sorted(CORNERS) for name i
 
 
 @pytest.fixture(scope="module")
-def screened(root):
+def screened(built):
     try:
-        return read_screen(root / "build/characterise" / SCREEN_FILE)
+        return read_screen(built(f"build/characterise/{SCREEN_FILE}"))
     except MeasurementError as error:
         pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")
-def liberty(root):
-    texts = {}
-    for corner in CORNERS:
-        path = root / "build/lib" / f"ling_{corner}.lib"
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; run make views first")
-        texts[corner] = path.read_text()
-    return texts
+def liberty(built):
+    return {corner: built(f"build/lib/ling_{corner}.lib").read_text() for corner in CORNERS}
 
 
 def arc_named(name, arc_name):
