@@ -18,11 +18,14 @@ DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog
 
-.PHONY: all venv cells extract views update-views block pins pins-platform comparison pictures doc-pictures signoff test clean
+.PHONY: all help venv cells extract views update-views block pins pins-platform comparison pictures doc-pictures signoff test clean
 
-all: signoff
+all: signoff ## everything below up to signoff run, as on a fresh clone
 
-venv: $(VENV)/installed
+help: ## this list
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z-]+):.*## (.*)/\1\t\2/' | expand -t 16
+
+venv: $(VENV)/installed ## the Python packages of requirements.txt, in .venv
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,7 +33,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # layouts and schematics into build/, always drawn anew
-cells: venv
+cells: venv ## every layout and schematic, drawn anew
 	$(DRAW)
 
 $(DRAWN): $(VENV)/installed $(SOURCES)
@@ -38,7 +41,7 @@ $(DRAWN): $(VENV)/installed $(SOURCES)
 
 # the netlists that characterisation and signoff simulate, and the kit
 # cells that Yosys and ABC map each cell's function onto, for the comparison
-extract: $(EXTRACTED) $(KIT)
+extract: $(EXTRACTED) $(KIT) ## netlists of our cells and of the kit cells they are compared with
 
 $(EXTRACTED): $(DRAWN) signoff/ling.toml
 	$(SIGNOFF) extract signoff/ling.toml
@@ -49,7 +52,7 @@ $(KIT): $(VENV)/installed ling/compare.py ling/library.py signoff/ling.toml
 	touch $@
 
 # LEF, Verilog and Liberty into build/
-views: $(VIEWS)
+views: $(VIEWS) ## LEF, Verilog and Liberty, by characterisation
 
 $(VIEWS): $(EXTRACTED)
 	$(RUN) -m ling.generate views --workers $(WORKERS)
@@ -57,12 +60,12 @@ $(VIEWS): $(EXTRACTED)
 
 # Copy the fresh views over the committed ones, when a change is meant.
 # signoff's rebuilt check compares the two.
-update-views: $(VIEWS)
+update-views: $(VIEWS) ## copy the fresh views over the committed ones
 	for kind in $(VIEW_KINDS); do rm -f $$kind/*.*; cp build/$$kind/*.* $$kind/; done
 
 # the routed test block, by OpenROAD-flow-scripts in its own folder, on the
 # views just written, and its pin access, counted once for signoff's bench pins
-block: $(BLOCK)
+block: $(BLOCK) ## the routed test block and its pin-access count
 
 $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 	rm -rf build/block
@@ -74,7 +77,7 @@ $(BLOCK): $(VIEWS) $(wildcard flow/*.py flow/*.mk flow/*.tcl flow/*.sdc)
 	touch $@
 
 # pin access on the routed block counted again, and the figures of signoff's bench pins
-pins: $(BLOCK)
+pins: $(BLOCK) ## count pin access again and print the figures of the bench pins
 	$(RUN) -m flow.pin_access measure --threads $(WORKERS)
 	$(RUN) -m flow.pin_access check
 
@@ -82,7 +85,7 @@ pins: $(BLOCK)
 # About two hours of one core's time, so CI leaves it out.
 PLATFORM_TRACKS = $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
-pins-platform: $(BLOCK)
+pins-platform: $(BLOCK) ## the same under the platform's tracks at every phase, about 2 h of one core
 	$(RUN) -m flow.pin_access measure --threads $(WORKERS) --platform-tracks $(PLATFORM_TRACKS)
 	$(RUN) -m flow.pin_access check
 
@@ -90,24 +93,26 @@ pins-platform: $(BLOCK)
 # them, and the tables of the comparison notes in build/compare/report.md
 COMPARE_BENCHES = compare_pg compare_h compare_mand compare_sumsel
 
-comparison: $(VIEWS) $(KIT)
+comparison: $(VIEWS) $(KIT) ## our cells against the kit's, simulated again, into build/compare/report.md
 	for bench in $(COMPARE_BENCHES); do $(SIGNOFF) sim signoff/ling.toml $$bench || exit 1; done
 	$(RUN) -m ling.compare report
 
 # PNG pictures of every cell and of the routed block, in the kit's layer colours
-pictures: $(DRAWN) $(BLOCK)
+pictures: $(DRAWN) $(BLOCK) ## PNG of every cell and of the routed block, in build/pictures
 	$(RUN) -m ling.pictures cells
 	$(RUN) -m ling.pictures block
 
 # the small cell pictures of doc/cells.md, committed in doc/pictures/
-doc-pictures: $(DRAWN)
+doc-pictures: $(DRAWN) ## the small cell pictures of doc/cells.md
 	$(RUN) -m ling.pictures doc
 
-signoff: $(VIEWS) $(BLOCK) $(KIT)
+signoff: $(VIEWS) $(BLOCK) $(KIT) ## signoff run signoff/ling.toml
 	$(SIGNOFF) run signoff/ling.toml
 
-test: venv
+# The tests read the extracted netlists, the screen and Liberty of the
+# characterisation and the routed block, so those are built first.
+test: $(VIEWS) $(BLOCK) ## our own tests, after what they read is built
 	$(RUN) -m pytest -q tests
 
-clean:
+clean: ## remove build/
 	rm -rf build

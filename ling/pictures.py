@@ -46,7 +46,7 @@ def layer_properties():
     return path
 
 
-def read(gds, cell_name=None):
+def read(gds, cell_name=None, crop=False):
     gds = Path(gds)
     if not gds.is_file():
         raise PictureError(f"{gds} is missing")
@@ -63,6 +63,8 @@ def read(gds, cell_name=None):
     boundary = layout.find_layer(*BOUNDARY)
     if boundary is None or tops[0].dbbox_per_layer(boundary).empty():
         raise PictureError(f"{gds} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    if crop:
+        return tops[0].dbbox_per_layer(boundary)
     return tops[0].dbbox().enlarged(MARGIN, MARGIN)
 
 
@@ -100,9 +102,9 @@ def boundary_on_top(view):
     raise PictureError(f"the layer properties have no boundary layer {BOUNDARY[0]}/{BOUNDARY[1]}")
 
 
-def picture(gds, png, width, height, title, cell_name=None, properties=None):
+def picture(gds, png, width, height, title, cell_name=None, properties=None, crop=False, labels=True):
     """Draw the GDS's top cell, all levels, into a PNG of width by height pixels."""
-    box = read(gds, cell_name)
+    box = read(gds, cell_name, crop)
     properties = properties or layer_properties()
 
     view = lay.LayoutView()
@@ -111,6 +113,7 @@ def picture(gds, png, width, height, title, cell_name=None, properties=None):
     view.set_config("text-lazy-rendering", "false")
     view.set_config("text-color", "#ffffff")
     view.set_config("default-font-size", str(FONT_SIZE))
+    view.set_config("text-visible", "true" if labels else "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(properties), True)
     boundary_on_top(view)
@@ -136,10 +139,12 @@ def cells_step(names, gds_folder, folder, scale):
 
 
 def block_step(gds, folder, scale):
+    # Draw the die only and no labels, since the port and cell labels of a
+    # block overlap at any legible size.
     properties = layer_properties()
-    width, height = size(read(gds), scale)
+    width, height = size(read(gds, crop=True), scale)
     png = Path(folder, "ling_test_block.png")
-    picture(gds, png, width, height, "ling_test_block", None, properties)
+    picture(gds, png, width, height, "ling_test_block", None, properties, crop=True, labels=False)
     print(f"wrote {png}, {width} x {height}")
 
 

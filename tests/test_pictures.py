@@ -66,3 +66,35 @@ def test_a_gds_without_a_boundary_fails(tmp_path):
     layout.write(str(gds))
     with pytest.raises(PictureError, match="has no boundary on 189/4"):
         picture(gds, tmp_path / "ling_pg_1.png", 100, 50, "ling_pg_1")
+
+
+# the block picture
+
+def labelled_die(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ling_test_block")
+    top.shapes(layout.layer(*template.LAYERS["prBoundary"])).insert(db.Box(0, 0, 10000, 10000))
+    top.shapes(layout.layer(8, 0)).insert(db.Box(4000, -500, 6000, 10000))
+    top.shapes(layout.layer(8, 25)).insert(db.Text("a_long_port_label", db.Trans(db.Vector(5000, 5000))))
+    gds = tmp_path / "block.gds"
+    layout.write(str(gds))
+    return gds
+
+
+def white_pixels(png):
+    pixels = lay.PixelBuffer.read_png(str(png))
+    return sum(pixels.pixel(x, y) & 0xffffff == 0xffffff for x in range(pixels.width()) for y in range(pixels.height()))
+
+
+def test_the_block_picture_is_cropped_to_the_die(tmp_path):
+    gds = labelled_die(tmp_path)
+    assert pictures.read(gds, crop=True) == db.DBox(0, 0, 10, 10)
+    assert pictures.read(gds).bottom < -0.5
+
+
+@pytest.mark.parametrize("labels", [True, False])
+def test_the_block_picture_draws_labels_only_when_asked(tmp_path, labels):
+    png = tmp_path / "block.png"
+    picture(labelled_die(tmp_path), png, 200, 200, "ling_test_block", crop=True, labels=labels)
+    assert (white_pixels(png) > 0) == labels

@@ -17,14 +17,14 @@ The rest of the plan's cells, drives and the adder are listed in `signoff/pendin
 
 ## Use
 
-The project expects the team's shared folder beside its root, as `../shared`. `signoff lock` compares the locked files there (`../shared/lock/signoff/ling.limits.toml`, the specification's limits) with the project's copies, and `signoff run` makes the same comparison as its `lock` check. Our copy in `signoff/` is never edited by hand.
+The project expects the team's shared folder beside its root, as `../shared`. `signoff lock` compares the locked files there (`../shared/lock/signoff/ling.limits.toml`, the specification's limits) with the project's copies, and `signoff run` makes the same comparison as its `lock` check. Where there is no `../shared`, both say N/A and exit 0, so a clone elsewhere builds and tests but compares nothing. Our copy in `signoff/` is never edited by hand.
 
 On a fresh machine, from the repository's root:
 
     make
     make test
 
-`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default, and `.ci/run` sets it to the cores it is given (`nproc`).
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. The tests read the extracted netlists, the characterisation's screen and Liberty and the routed block, so on a fresh clone `make test` builds those first, which takes about 10 minutes on two cores. A test whose input is missing fails and names the file. `make help` lists the targets. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default, and `.ci/run` sets it to the cores it is given (`nproc`).
 
 On two cores a whole `make` takes about 18 minutes, of which the characterisation in `make views` takes 5.5 and `signoff run` 8. These figures come from `.ci/run` on a clean clone of commit f57d345, run under `taskset -c 0,1`, which took 1099 s in all. `doc/ci_time.md` gives every step and its projection to the whole library. The Python packages take about 570 MB in `.venv`, and `build/` held 36 MB after that run.
 
@@ -42,9 +42,9 @@ Every view is written into `build/` first, and signoff checks those fresh files.
 
 `make block` counts the on-grid Metal2 access points of every pin on the routed test block once, and signoff's bench `pins` prints that count after it has checked that the count belongs to the block on disk. `make pins` counts again. `make pins-platform` counts them again under the ORFS platform's own track file, at every phase of its pitches against the site and the row. It takes about two hours of one core's time, 23 minutes with `WORKERS=6` on an 8-core machine, and CI leaves it out (see `doc/pin_access.md`).
 
-`make comparison` runs signoff's four `compare` benches, which simulate each central cell beside the kit cells that Yosys and ABC map its function onto, and writes their tables into `build/compare/report.md` (see `doc/comparison.md`). `signoff run` runs the same benches, and CI prints the tables after the verdict.
+`make comparison` runs signoff's four `compare` benches, which simulate each central cell beside the kit cells that Yosys and ABC map its function onto, and writes their tables into `build/compare/report.md` (see `doc/comparison.md`). `signoff run` runs the same benches, and CI prints the tables after the verdict. `python -m ling.compare report` (with `.venv/bin/python`) writes the tables again from the results that the last `signoff run` left in `build/compare/`, in under a second, where `make comparison` simulates again.
 
-`make pictures` draws every cell and the routed test block as PNG into `build/pictures/`, with KLayout in the kit's layer colours, and `make doc-pictures` writes the small cell pictures of `doc/cells.md`.
+`make pictures` draws every cell and the routed test block as PNG into `build/pictures/`, with KLayout in the kit's layer colours. The block is cropped to its die and drawn without labels, which overlap at any legible size, and `make doc-pictures` writes the small cell pictures of `doc/cells.md`.
 
 ## The verdict
 
