@@ -188,6 +188,23 @@ def test_a_pin_that_the_lef_lacks_fails():
         build([PG], masters)
 
 
+def test_a_library_without_cells_fails():
+    with pytest.raises(BlockError, match="the library has no cell"):
+        build([], masters_of([]))
+
+
+@pytest.mark.parametrize("master, pins", [("sg13g2_buf_1", None), ("sg13g2_inv_1", ["A", *SUPPLIES])],
+                         ids=["no buffer", "inverter without Y"])
+def test_a_kit_lef_without_the_chain_cells_fails(master, pins):
+    masters = masters_of([PG])
+    if pins is None:
+        del masters[master]
+    else:
+        masters[master] = (3, pins)
+    with pytest.raises(BlockError, match=f"the kit LEF has no {master} with pins"):
+        build([PG], masters)
+
+
 def test_a_cell_without_lef_fails():
     with pytest.raises(BlockError, match="no LEF of ling_pg_1"):
         build([PG], masters_of([]))
@@ -210,6 +227,11 @@ def test_the_library_lefs_give_every_cell_its_width_and_pins(root):
 def test_a_lef_of_part_of_a_site_fails():
     with pytest.raises(BlockError, match="no whole number of sites"):
         read_lef("MACRO ling_x_1\n  SIZE 1.50 BY 3.78 ;\n  PIN A\n  END A\nEND ling_x_1\n")
+
+
+def test_a_lef_macro_without_size_fails():
+    with pytest.raises(BlockError, match="ling_x_1 has no SIZE"):
+        read_lef("MACRO ling_x_1\n  PIN A\n  END A\nEND ling_x_1\n")
 
 
 def test_a_lef_without_macro_fails():
@@ -313,6 +335,40 @@ def test_a_garbled_placement_file_fails():
         read_placement("")
 
 
+def test_an_empty_placement_list_fails():
+    with pytest.raises(BlockError, match="places nothing"):
+        read_placement("set block_placement {\n}\n")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("CoreSite 17760 18900 N DO", "CoreSite 17760 18900 W DO", "a row has orientation W"),
+    ("ROW ROW_0 ", "ROW ROW_X CoreSite 0 18900 N DO 9 BY 1 STEP 400 0 ;\nROW ROW_0 ",
+     "the rows at y = 18900 differ in step or orientation"),
+    ("ROW ROW_", "NOROW ROW_", "the DEF has no ROW"),
+    ("COMPONENTS ", "PARTS ", "the DEF has no COMPONENTS"),
+    ("END COMPONENTS", "    - lonely ;\nEND COMPONENTS", "cannot read component '- lonely'"),
+    (" ) N ;", " ) W ;", "is not placed"),
+], ids=["row orientation", "rows differ", "no row", "no components", "garbled component", "component orientation"])
+def test_a_def_that_cannot_be_read_fails(planned, old, new, message):
+    block, masters, _, _ = planned
+    text = routed(block, masters)
+    assert old in text
+    with pytest.raises(BlockError, match=re.escape(message)):
+        read_def(text.replace(old, new))
+
+
+def test_an_instance_placed_but_not_fixed_fails(planned):
+    block, masters, cells, placements = planned
+    text = routed(block, masters).replace(" - pg_1_r0 ling_pg_1 + FIXED", " - pg_1_r0 ling_pg_1 + PLACED")
+    assert "pg_1_r0 is PLACED, not fixed" in check(placements, text, masters, cells)
+
+
+def test_a_component_of_a_master_without_lef_fails(planned):
+    block, masters, cells, placements = planned
+    problems = check(placements, routed(block, masters, swapped=("load_pg_1_r0_G_N", "sg13g2_other_1")), masters, cells)
+    assert "load_pg_1_r0_G_N: no LEF of sg13g2_other_1" in problems
+
+
 def test_the_platform_lef_holds_the_chain_cells():
     masters = read_lef(Path(KIT_LEF).read_text())
     assert masters["sg13g2_buf_1"][0] == 4 and masters["sg13g2_inv_1"][0] == 3
@@ -351,6 +407,15 @@ def test_write_without_a_cell_lef_returns_1(run, tmp_path, capsys):
     folder, arguments, _, _ = run
     assert main(["write", str(folder), *arguments, "--lef", str(tmp_path)]) == 1
     assert "ling_h_1.lef is missing" in capsys.readouterr().err
+    assert not folder.exists()
+
+
+def test_write_with_a_kit_lef_without_the_chain_cells_returns_1(run, tmp_path, capsys):
+    folder, arguments, _, _ = run
+    kit = tmp_path / "kit.lef"
+    kit.write_text("MACRO sg13g2_fill_2\n  SIZE 0.96 BY 3.78 ;\nEND sg13g2_fill_2\n")
+    assert main(["write", str(folder), *arguments, "--kit-lef", str(kit)]) == 1
+    assert "the kit LEF has no sg13g2_buf_1 with pins A and X" in capsys.readouterr().err
     assert not folder.exists()
 
 

@@ -38,6 +38,12 @@ def test_ports_that_differ_from_the_cell_fail(tmp_path):
         Bench(cell("ling_mand_1"), TYPICAL, netlist, "A")
 
 
+def test_two_runs_into_one_folder_both_work(tmp_path):
+    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    for _ in range(2):
+        assert parse_measures(run_ngspice(deck, tmp_path / "run"), ["half"])["half"] == pytest.approx(0.6)
+
+
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         Characteriser([cell("ling_mand_1")], ["typ_1p20V_25C"], tmp_path, tmp_path / "work", 1).run()
@@ -226,6 +232,28 @@ def test_capacitance_takes_the_largest_side_state_in_either_order(tmp_path, firs
     assert found["A"] == (pytest.approx((2e-15, 3e-15)), pytest.approx((2e-15, 3e-15)))
 
 
+def test_a_follower_takes_its_capacitance_from_its_leader_s_runs(tmp_path):
+    # C_N moves against C in the runs of C, so it rises in the f window
+    description = cell("ling_sumsel_1")
+    tables = {}
+    for pin in arcs.drivers(description):
+        charges = {(pin, "r"): 1.2e-15, (pin, "f"): -1.2e-15}
+        if pin == "C":
+            charges.update({("C_N", "f"): 2.4e-15, ("C_N", "r"): -3.6e-15})
+        tables[pin, ()] = {characterise.CAPACITANCE_POINT: Result(levels={}, charges=charges)}
+    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
+    assert found["C_N"] == (pytest.approx((2e-15, 2e-15)), pytest.approx((3e-15, 3e-15)))
+    assert found["C"] == (pytest.approx((1e-15, 1e-15)), pytest.approx((1e-15, 1e-15)))
+
+
+def test_an_input_that_no_run_moved_fails(tmp_path):
+    description = cell("ling_pg_1")
+    result = Result(levels={}, charges={("A", "r"): 1.2e-15, ("A", "f"): -1.2e-15})
+    tables = {("A", (("B", 0),)): {characterise.CAPACITANCE_POINT: result}}
+    with pytest.raises(MeasurementError, match="no run moved B"):
+        Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
+
+
 # The kit's inverter, extracted as signoff extracts ours
 
 @pytest.fixture(scope="module")
@@ -410,3 +438,24 @@ def test_an_arc_of_one_state_runs_both_windows_of_it():
     chosen, runs = characterise.choose((description, TYPICAL, found), {})
     assert runs == {("A", MAND_STATE): {"r", "f"}}
     assert chosen == {("A->Y", "rise"): MAND_STATE, ("A->Y", "fall"): MAND_STATE}
+
+
+def test_the_screen_returns_a_result_for_every_state_it_is_given(monkeypatch, tmp_path):
+    description = cell("ling_h_1")
+    (arc,) = [arc for arc in arcs.arcs(description) if arc.pin == "A0"]
+    delays = {state: (100 + number) * 1e-12 for number, state in enumerate(arc.states)}
+
+    class StandIn:
+        def run(self, jobs, folder):
+            return [Result(levels={}, delays={("H_N", "r"): delays[job.state], ("H_N", "f"): delays[job.state]})
+                    for job in jobs]
+
+    monkeypatch.setattr(Characteriser, "_bench", lambda self, cell, corner, pin: StandIn())
+    plan = (description, TYPICAL, [arc])
+    characteriser = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)
+    key, pin, results = characteriser._screen((plan, "A0", list(arc.states)))
+    assert key == ("ling_h_1", TYPICAL.name) and pin == "A0"
+    assert {state: result.delays["H_N", "f"] for state, result in results.items()} == delays
+
+    chosen, _ = characterise.choose(plan, {("A0", state): result for state, result in results.items()})
+    assert chosen == {("A0->H_N", "rise"): arc.states[-1], ("A0->H_N", "fall"): arc.states[-1]}

@@ -410,6 +410,11 @@ def test_a_missing_kit_netlist_fails(tmp_path):
         compare.kit_netlist("sg13g2_inv_1", tmp_path)
 
 
+def test_a_failed_kit_extraction_carries_signoff_s_message(tmp_path):
+    with pytest.raises(CompareError, match="signoff extract failed: .*No such file"):
+        compare.prepare_kit([], tmp_path / "kit", tmp_path / "missing.toml")
+
+
 # Reading the benches' results
 
 def write_results(folder, broken=None):

@@ -191,6 +191,13 @@ def test_no_pins_have_no_least_count():
         pin_access.least({})
 
 
+def test_points_by_pin_keeps_the_on_grid_points_only():
+    # both points have x on a Metal2 track; only 1.68 um lies on a Metal1 track
+    found = pin_access.read_records(records([KIT_POINT, "ling_test_1 A 480 1680 Metal1 1",
+                                             "ling_test_1 A 480 1700 Metal1 1"]))
+    assert pin_access.points_by_pin(found, "ling_test_1") == {"A": {(480, 1680)}, "Y": set()}
+
+
 def test_kit_neighbours_are_the_abutting_kit_cells():
     found = pin_access.read_records(records([KIT_POINT]))
     assert pin_access.neighbours([found], {"ling_test_1"}) == {"sg13g2_inv_1"}
@@ -230,11 +237,24 @@ def test_another_pin_within_the_metal2_spacing_takes_the_point(gap, points):
     assert len(pin_access.geometric_points(1920, 3780, pins, "R0", rules(), 1000)["A"]) == points
 
 
+ONE_PIN_LEF = "MACRO x\n  SIZE 1.92 BY 3.78 ;\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n" \
+              "        RECT 0.37 1.33 0.59 1.89 ;\n    END\n  END A\nEND x\n"
+
+
+def test_a_lef_pin_is_read_in_database_units():
+    assert pin_access.lef_pins(ONE_PIN_LEF, "x", 1000) == (1920, 3780, BAR)
+
+
+def test_a_lef_pin_mirrored_about_the_y_axis_keeps_its_points():
+    # MY puts the bar at 1.33 to 1.55 um, around the Metal2 track at 1.44 um, only in a cell 1.92 um wide
+    width, height, pins = pin_access.lef_pins(ONE_PIN_LEF, "x", 1000)
+    assert pin_access.geometric_points(width, height, pins, "MY", rules(), 1000)["A"] == {
+        (1440, 1475), (1440, 1610), (1440, 1680), (1440, 1745)}
+
+
 def test_a_lef_pin_on_another_layer_fails():
-    text = "MACRO x\n  SIZE 1.92 BY 3.78 ;\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n" \
-           "        RECT 0.37 1.33 0.59 1.89 ;\n    END\n  END A\nEND x\n"
     with pytest.raises(PinAccessError, match="Metal2"):
-        pin_access.lef_pins(text, "x", 1000)
+        pin_access.lef_pins(ONE_PIN_LEF.replace("Metal1", "Metal2"), "x", 1000)
 
 
 GEOMETRIC = {"A": {(480, 1475), (480, 1680), (480, 1745)}, "Y": {(1440, 1260), (1440, 1680)}}
@@ -391,6 +411,19 @@ def test_library_masters_are_the_ling_instances():
     found = pin_access.read_records(records([KIT_POINT]))
     assert pin_access.library_masters([found]) == {"ling_test_1"}
     assert pin_access.library_masters([]) == set()
+
+
+@pytest.mark.parametrize("more, fails", [(-1, False), (0, True)], ids=["one short of the limit", "at the limit"])
+def test_the_largest_set_of_a_pin_decides_whether_the_full_set_may_be_cut_short(more, fails):
+    # A holds ALL_POINTS + more points, the kit pin one and Y none
+    size = pin_access.ALL_POINTS + more
+    runs = [pin_access.read_records(records([KIT_POINT] + [f"ling_test_1 A 480 {1330 + offset} Metal1 1"
+                                                           for offset in range(size)]))]
+    if fails:
+        with pytest.raises(PinAccessError, match=f"a pin has {size} points"):
+            pin_access.check_full_set(runs)
+    else:
+        pin_access.check_full_set(runs)
 
 
 def test_the_table_holds_library_and_kit_rows_only():
