@@ -24,7 +24,7 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. The tests read the extracted netlists, the characterisation's screen and Liberty and the routed block, so on a fresh clone `make test` builds those first, which takes about 10 minutes on two cores. A test whose input is missing fails and names the file. `make help` lists the targets. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default, and `.ci/run` sets it to the cores it is given (`nproc`).
+`make` installs the Python packages into `.venv`, generates every layout and schematic (`make cells`), extracts them with `signoff extract`, writes the LEF, Verilog and Liberty views (`make views`), places and routes the test block with OpenROAD-flow-scripts (`make block`, see `flow/README.md`) and runs `signoff run signoff/ling.toml`. `make test` runs our own tests with pytest, the z3 proofs of the paper's equations and of each cell's Verilog model among them. The tests read the extracted netlists, the characterisation's screen and Liberty and the routed block, so on a fresh clone `make test` builds those first. On a fresh clone of 4302bca, with the default two workers on an 8-core machine, it took 11 minutes, of which the tests took 98 s. A test whose input is missing fails and names the file. `make help` lists the targets. `WORKERS` sets the cores that the characterisation runs and the flow use, 2 by default, and `.ci/run` sets it to the cores it is given (`nproc`).
 
 On two cores a whole `make` takes about 18 minutes, of which the characterisation in `make views` takes 5.5 and `signoff run` 8. These figures come from `.ci/run` on a clean clone of commit f57d345, run under `taskset -c 0,1`, which took 1099 s in all. `doc/ci_time.md` gives every step and its projection to the whole library. The Python packages take about 570 MB in `.venv`, and `build/` held 36 MB after that run.
 
