@@ -32,7 +32,6 @@ $(VENV)/installed: requirements.txt
 	$(RUN) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# layouts and schematics into build/, always drawn anew
 cells: venv ## every layout and schematic, drawn anew
 	$(DRAW)
 
@@ -51,7 +50,6 @@ $(KIT): $(VENV)/installed ling/compare.py ling/library.py signoff/ling.toml
 	$(RUN) -m ling.compare kit
 	touch $@
 
-# LEF, Verilog and Liberty into build/
 views: $(VIEWS) ## LEF, Verilog and Liberty, by characterisation
 
 $(VIEWS): $(EXTRACTED)
@@ -97,13 +95,11 @@ comparison: $(VIEWS) $(KIT) ## our cells against the kit's, simulated again, int
 	for bench in $(COMPARE_BENCHES); do $(SIGNOFF) sim signoff/ling.toml $$bench || exit 1; done
 	$(RUN) -m ling.compare report
 
-# PNG pictures of every cell and of the routed block, in the kit's layer colours
-pictures: $(DRAWN) $(BLOCK) ## PNG of every cell and of the routed block, in build/pictures
+pictures: $(DRAWN) $(BLOCK) ## PNG of every cell and of the routed block in the kit's colours, in build/pictures
 	$(RUN) -m ling.pictures cells
 	$(RUN) -m ling.pictures block
 
-# the small cell pictures of doc/cells.md, committed in doc/pictures/
-doc-pictures: $(DRAWN) ## the small cell pictures of doc/cells.md
+doc-pictures: $(DRAWN) ## the small cell pictures of doc/cells.md, committed in doc/pictures
 	$(RUN) -m ling.pictures doc
 
 signoff: $(VIEWS) $(BLOCK) $(KIT) ## signoff run signoff/ling.toml
