@@ -14,6 +14,8 @@ KIT = build/kit/.extracted
 VIEWS = build/.views
 BLOCK = build/block/.routed
 export FLOW_HOME ?= /opt/orfs/flow
+# one string hash order, so that every build draws the same GDS
+export PYTHONHASHSEED = 0
 DRAW = $(RUN) -m ling.generate cells && touch $(DRAWN)
 
 VIEW_KINDS = cells lef lib verilog

@@ -18,7 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ling import template
-from ling.checks import LEF_MACRO, LEF_PIN, LEF_RECT, LEF_SIZE
+from ling.checks import LEF_MACRO, LEF_PIN, LEF_RECT, LEF_SIZE, covered
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path(__file__).resolve().parent / "pin_access.tcl"
@@ -285,12 +285,12 @@ def _gap(first, second):
 def geometric_points(width, height, pins, orientation, rules, units):
     """pin -> {(x, y)}: where a Via1 fits on the pin, placed in an orientation.
 
-    The via sits on a Metal2 track with its Metal1 pad inside one of the pin's
-    boxes, long side either way, and the smallest Metal2 pad around its cut
-    keeps the Metal2 spacing from every other pin. Its y is taken where the
-    router looks: on the Metal1 tracks and half tracks, with the pad flush
-    with either end, and at the box's centre, down on the manufacturing grid,
-    where fewer than three Metal1 tracks cross the box.
+    The via sits on a Metal2 track with its Metal1 pad inside the pin's boxes,
+    long side either way, and the smallest Metal2 pad around its cut keeps the
+    Metal2 spacing from every other pin. Its y is taken where the router
+    looks: on the Metal1 tracks and half tracks, with the pad flush with
+    either end of a box, and at a box's centre, down on the manufacturing
+    grid, where fewer than three Metal1 tracks cross the box.
     """
     pitch = round(template.SITE_WIDTH * units)
     half_track = round(template.METAL1_PITCH * units) // 2
@@ -309,14 +309,12 @@ def geometric_points(width, height, pins, orientation, rules, units):
         for left, bottom, right, top in own:
             for x in range(-(-left // pitch) * pitch, right + 1, pitch):
                 for half_x, half_y in ((across, along), (along, across)):
-                    if x - half_x < left or x + half_x > right:
-                        continue
                     candidates = set(range(-(-bottom // half_track) * half_track, top + 1, half_track))
                     candidates |= {bottom + half_y, top - half_y}
                     if len([y for y in candidates if y % (2 * half_track) == 0]) < 3:
                         candidates.add((bottom + top) // 2 // grid * grid)
                     for y in candidates:
-                        if y - half_y < bottom or y + half_y > top:
+                        if not covered((x - half_x, y - half_y, x + half_x, y + half_y), own):
                             continue
                         pad = (x - landing, y - landing, x + landing, y + landing)
                         if all(_gap(pad, other) >= space - 1e-6 for other in others):

@@ -12,8 +12,10 @@ from .lef import lef_file
 from .liberty import area, liberty
 from .library import CELLS, cell as load_cell
 from .network import DescriptionError
+from .router import on_grid_points
 from .rules import RuleError
 from .schematic import schematic
+from .template import SITE_WIDTH
 from .verilog import SPECIFY_CORNER, verilog
 
 
@@ -37,7 +39,8 @@ def write_all(files):
 
 
 def draw(cell):
-    return CellLayout(cell.name, cell.rows, cell.nmos_width, cell.pmos_width).draw()
+    return CellLayout(cell.name, cell.rows, cell.nmos_width, cell.pmos_width,
+                      pins=cell.inputs + list(cell.outputs)).draw()
 
 
 def cells_step(names, gds_folder, schematic_folder):
@@ -52,7 +55,13 @@ def cells_step(names, gds_folder, schematic_folder):
             files[Path(schematic_folder, f"{cell.name}.spice")] = schematic(cell)
     write_all(files)
     for cell, layout in zip(cells, layouts):
-        print(f"{cell.name}: {len(cell.devices)} devices, {layout.width:g} um wide")
+        sites = round(layout.width / SITE_WIDTH)
+        added = f", free columns after diffusion columns {layout.added}" if layout.added else ""
+        print(f"{cell.name}: {len(cell.devices)} devices, {layout.width:g} um wide ({sites} sites){added}")
+        if layout.routed:
+            for net, box in layout.routed.pins.items():
+                points = ", ".join(f"({column}, {track})" for column, track in on_grid_points(box, layout.rules))
+                print(f"  pin {net}: Via1 on (Metal2 track, Metal1 track) {points}")
 
 
 def views_step(gds_folder, extracted, work, workers, folder):

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import template
+from . import router, template
 from .network import DescriptionError
 from .rules import rules as kit_rules
 
@@ -78,7 +78,22 @@ class Rows:
     channel_p: bool = False         # poly bar above the PMOS row
     at: dict = field(default_factory=dict)      # column -> Metal2 track
     space: dict = field(default_factory=dict)   # column -> least distance from the previous
-    routing: list = field(default_factory=list)
+    routing: list | None = None     # None: the generator places the pins and routes
+
+
+# um either side of a diffusion column in which the router's collisions count for it
+FREE_REACH = 0.6
+
+
+def free_column(rows, index):
+    """The rows with an empty gate column after diffusion column index, and
+    that diffusion's right half again after it."""
+    tokens = {}
+    for row in ("n", "p"):
+        found = getattr(rows, row).split()
+        right = found[index].split("|")[-1]
+        tokens[row] = " ".join(found[:index + 1] + ["-", right] + found[index + 1:])
+    return Rows(tokens["n"], tokens["p"], rows.channel_n, rows.channel_p, routing=None)
 
 
 def snap(value, grid):
@@ -102,20 +117,45 @@ class Column:
 
 
 class CellLayout:
-    def __init__(self, name, rows, n_width, p_width):
+    def __init__(self, name, rows, n_width, p_width, pins=()):
         self.name = name
         self.rows = rows
+        self.pins = list(pins)
+        self.routed = None
         self.rules = kit_rules()
         self.n_width = n_width
         self.p_width = p_width
-        self.columns = self._columns()
-        self.gapped = self._gaps()
+        self.added = []             # free columns that the router asked for
         self._bands()
         self.shapes = {layer: [] for layer in template.LAYERS}
         self.labels = []
+        self._arrange()
+        if rows.routing is None:
+            self._route()
+
+    def _arrange(self):
+        self.columns = self._columns()
+        self.gapped = self._gaps()
         self.contacted = {}
         self._contacts()
         self._place()
+
+    def _route(self):
+        # Where the router fails, a free column goes in after the diffusion
+        # with the most collisions near it, and the columns are placed again.
+        for attempt in range(router.FREE_COLUMNS + 1):
+            try:
+                self.routed = router.route_cell(self, self.pins)
+                return
+            except router.Collision as collision:
+                if attempt == router.FREE_COLUMNS:
+                    raise router.RouteError(f"{collision}, with free columns after {self.added}") from None
+                diffusion = max((column for column in self.columns if column.kind == "diffusion"),
+                                key=lambda column: (sum(1 for x in collision.x if abs(x - column.x) < FREE_REACH),
+                                                    -column.index))
+                self.added.append(diffusion.index)
+                self.rows = free_column(self.rows, diffusion.index)
+                self._arrange()
 
     # rows and columns
 
@@ -164,6 +204,14 @@ class CellLayout:
         else:
             bottom = template.VSS_TAP_PPLUS[1] + r.pplus_nfet_space
         top = bottom + self.n_width
+        if self.rows.routing is None:
+            # Raise the row until its top contact sits on a Metal1 track, so
+            # that the row holds as many contact tracks as it can.
+            inset = r.activ_contact_enclosure + r.contact_size / 2
+            highest = template.NWELL[0] - r.nwell_nactiv_space
+            track = math.floor((highest - inset) / template.METAL1_PITCH + 1e-9)
+            top = max(top, track * template.METAL1_PITCH + inset)
+            bottom = top - self.n_width
         if top > template.NWELL[0] - r.nwell_nactiv_space + 1e-9:
             raise DescriptionError(f"{self.name}: NMOS width {self.n_width} does not fit the row")
         self.n_band = (snap(bottom, r.grid), snap(top, r.grid))
@@ -212,6 +260,13 @@ class CellLayout:
         self.tracks = {name: snap(value, r.grid) for name, value in self.tracks.items()}
 
     def _contacts(self):
+        if self.rows.routing is None:
+            # every diffusion that may take a contact is spaced for one
+            found = router.regions(self.columns)
+            for number in router.needs_contact(found, self.columns, self.pins):
+                for index, _ in found[number].columns:
+                    self.contacted.setdefault(index, set()).add(found[number].row)
+            return
         for element in self.rows.routing:
             if isinstance(element, Wire):
                 for point in element.points:
@@ -328,6 +383,9 @@ class CellLayout:
         self._draw_template()
         self._draw_diffusion()
         self._draw_gates()
+        if self.rows.routing is None:
+            self._draw_routed()
+            return self
         for element in self.rows.routing:
             if isinstance(element, Wire):
                 self._draw_wire(element)
@@ -423,7 +481,7 @@ class CellLayout:
     def _poly_reach(self):
         """The y values that each gate column's poly must reach, by net."""
         reach = {}
-        for element in self.rows.routing:
+        for element in self.rows.routing or []:
             points = []
             if isinstance(element, Poly):
                 points = [(point, element.net) for point in element.points if not isinstance(point[0], tuple)]
@@ -525,6 +583,15 @@ class CellLayout:
         self.box("Metal1", x - half, bottom, x + half, top)
         self.box("Metal1.pin", x - half, bottom, x + half, top)
         self.labels.append((element.net, x, (bottom + top) / 2))
+
+    def _draw_routed(self):
+        for layer, shapes in self.routed.shapes.items():
+            for net, box in shapes:
+                self.box(layer, *(value / 1000 for value in box))
+                if layer == "Metal1" and net in self.routed.pins:
+                    self.box("Metal1.pin", *(value / 1000 for value in box))
+        for net, box in sorted(self.routed.pins.items()):
+            self.labels.append((net, (box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000))
 
     # output
 

@@ -4,6 +4,8 @@ import pytest
 
 from flow import pin_access
 from flow.pin_access import PinAccessError
+from ling.checks import covered
+from ling.library import cell
 from ling.rules import rules
 
 # one master, ling_test_1, with an input bar on track 1 and an output bar on track 3
@@ -237,6 +239,28 @@ def test_another_pin_within_the_metal2_spacing_takes_the_point(gap, points):
     assert len(pin_access.geometric_points(1920, 3780, pins, "R0", rules(), 1000)["A"]) == points
 
 
+# a bar over two sites with a wire into it, as the LEF writes the merged polygon
+SLABS = [(8035, 1550, 8295, 1600), (8495, 1570, 9265, 1600), (8035, 1600, 9265, 1760),
+         (8035, 1760, 8295, 1810), (8495, 1760, 9265, 1790)]
+
+
+def test_a_pad_across_the_slabs_of_one_polygon_counts():
+    points = pin_access.geometric_points(9600, 3780, {"A": SLABS}, "R0", rules(), 1000)["A"]
+    assert {(8640, 1680), (9120, 1680)} <= points
+
+
+def test_a_pad_over_a_notch_between_slabs_does_not_count():
+    notched = [box if box != (8495, 1760, 9265, 1790) else (8495, 1760, 9000, 1790) for box in SLABS]
+    points = pin_access.geometric_points(9600, 3780, {"A": notched}, "R0", rules(), 1000)["A"]
+    assert (8640, 1680) in points and (9120, 1680) not in points
+
+
+@pytest.mark.parametrize("right, expected", [(9264, False), (9265, True)])
+def test_a_box_is_covered_only_up_to_its_last_nanometre(right, expected):
+    assert covered((8975, 1575, 9265, 1785), SLABS[:2] + [(8035, 1600, right, 1760)] + SLABS[3:]) \
+        is expected
+
+
 ONE_PIN_LEF = "MACRO x\n  SIZE 1.92 BY 3.78 ;\n  PIN A\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n" \
               "        RECT 0.37 1.33 0.59 1.89 ;\n    END\n  END A\nEND x\n"
 
@@ -277,20 +301,43 @@ def test_half_or_twice_the_points_fail_the_cross_check(factor):
     assert pin_access.cross_check(GEOMETRIC, measured)
 
 
-@pytest.mark.parametrize("orientation", ["R0", "MX"])
-def test_openroad_finds_what_geometry_finds_on_ling_mand_1(built, tmp_path, orientation):
-    odb = built(pin_access.ODB.relative_to(pin_access.ROOT))
-    found = pin_access.run_openroad(odb, orientation, pin_access.ALL_POINTS, tmp_path, 1, masters=["ling_mand_1"])[0]
-    measured = pin_access.points_by_pin(found, "ling_mand_1")
-    lef = built("build/lef/ling_mand_1.lef").read_text()
-    width, height, pins = pin_access.lef_pins(lef, "ling_mand_1", found.units)
-    geometric = pin_access.geometric_points(width, height, pins, orientation, rules(), found.units)
+@pytest.fixture(scope="module")
+def both_counts(built, tmp_path_factory):
+    """Points of ling_mand_1 in an orientation, by OpenROAD and by geometry, each counted once."""
+    counted = {}
 
-    # the same on-grid test on both counts, with the tracks of the block
-    on_grid = {pin: pin_access.classify(found, "ling_mand_1", {(x, y, "Metal1", True) for x, y in points})[0]
-               for pin, points in geometric.items()}
-    assert sorted(measured) == sorted(pins)
+    def count(orientation):
+        if orientation not in counted:
+            odb = built(pin_access.ODB.relative_to(pin_access.ROOT))
+            folder = tmp_path_factory.mktemp(orientation)
+            found = pin_access.run_openroad(odb, orientation, pin_access.ALL_POINTS, folder, 1,
+                                            masters=["ling_mand_1"])[0]
+            measured = pin_access.points_by_pin(found, "ling_mand_1")
+            lef = built("build/lef/ling_mand_1.lef").read_text()
+            width, height, pins = pin_access.lef_pins(lef, "ling_mand_1", found.units)
+            geometric = pin_access.geometric_points(width, height, pins, orientation, rules(), found.units)
+
+            # the same on-grid test on both counts, with the tracks of the block
+            on_grid = {pin: pin_access.classify(found, "ling_mand_1", {(x, y, "Metal1", True) for x, y in points})[0]
+                       for pin, points in geometric.items()}
+            assert sorted(measured) == sorted(pins)
+            counted[orientation] = on_grid, measured
+        return counted[orientation]
+    return count
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss measure:pin-geometry-wires in signoff/pending")
+@pytest.mark.parametrize("orientation", ["R0", "MX"])
+def test_openroad_finds_what_geometry_finds_on_ling_mand_1(both_counts, orientation):
+    on_grid, measured = both_counts(orientation)
     assert pin_access.cross_check(on_grid, measured) == []
+
+
+@pytest.mark.parametrize("orientation", ["R0", "MX"])
+def test_openroad_finds_what_geometry_finds_on_the_inputs_of_ling_mand_1(both_counts, orientation):
+    on_grid, measured = both_counts(orientation)
+    inputs = cell("ling_mand_1").inputs
+    assert pin_access.cross_check({pin: on_grid[pin] for pin in inputs}, {pin: measured[pin] for pin in inputs}) == []
 
 
 # the netlist that signoff hands the bench

@@ -7,12 +7,13 @@ from ling.checks import CheckError, pin_tracks
 from ling.lef import lef_file
 from ling.library import CELLS, cell
 from ling.network import DescriptionError
+from ling.rules import rules
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_committed_pins_sit_on_metal2_tracks(root, name):
     text = (root / "lef" / f"{name}.lef").read_text()
-    tracks = pin_tracks(text)
+    tracks = pin_tracks(text, rules())
     description = cell(name)
     signals = [pin for pin in description.pins if pin not in ("VDD", "VSS")]
     assert sorted(pin for _, pin in tracks) == sorted(signals)
@@ -46,24 +47,56 @@ END ling_test_1
 
 
 def test_a_pin_on_a_track_passes():
-    assert pin_tracks(LEF.format(left=0.85, right=1.07)) == {("ling_test_1", "Y"): [2]}
+    assert pin_tracks(LEF.format(left=0.85, right=1.07), rules()) == {("ling_test_1", "Y"): [2]}
 
 
 def test_a_pin_on_the_first_and_last_inner_track_passes():
-    assert pin_tracks(LEF.format(left=0.37, right=0.59)) == {("ling_test_1", "Y"): [1]}
-    assert pin_tracks(LEF.format(left=0.85, right=1.07)) == {("ling_test_1", "Y"): [2]}
+    assert pin_tracks(LEF.format(left=0.37, right=0.59), rules()) == {("ling_test_1", "Y"): [1]}
+    assert pin_tracks(LEF.format(left=0.85, right=1.07), rules()) == {("ling_test_1", "Y"): [2]}
+
+
+def test_a_bar_across_two_tracks_holds_a_pad_on_each():
+    assert pin_tracks(LEF.format(left=0.335, right=1.105), rules()) == {("ling_test_1", "Y"): [1, 2]}
+
+
+SLABS = """MACRO ling_test_1
+  SIZE 9.6 BY 3.78 ;
+  PIN E_N
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.035 1.55 8.295 1.6 ;
+        RECT 8.495 1.57 {right} 1.6 ;
+        RECT 8.035 1.6 9.265 1.76 ;
+        RECT 8.035 1.76 8.295 1.81 ;
+        RECT 8.495 1.76 9.265 1.79 ;
+    END
+  END E_N
+END ling_test_1
+"""
+
+
+@pytest.mark.parametrize("right, tracks", [(9.265, [18, 19]), (9.26, [18])])
+def test_a_pin_written_as_slabs_of_one_polygon_holds_its_pads(right, tracks):
+    assert pin_tracks(SLABS.format(right=right), rules()) == {("ling_test_1", "E_N"): tracks}
+
+
+# the pad is 0.21 um across, so a 0.22 um bar holds it up to 0.005 um off the track
+@pytest.mark.parametrize("left, right", [(0.86, 1.08), (0.84, 1.06)], ids=["right", "left"])
+def test_a_pin_two_grid_steps_off_the_track_fails(left, right):
+    with pytest.raises(CheckError, match="ling_test_1 pin Y holds a Via1 pad on no Metal2 track"):
+        pin_tracks(LEF.format(left=left, right=right), rules())
 
 
 @pytest.mark.parametrize("left, right", [(0.855, 1.075), (0.845, 1.065)], ids=["right", "left"])
-def test_a_pin_one_grid_step_off_the_track_fails(left, right):
-    with pytest.raises(CheckError, match="ling_test_1 pin Y is centred at .* off the Metal2 tracks"):
-        pin_tracks(LEF.format(left=left, right=right))
+def test_a_pin_one_grid_step_off_the_track_still_holds_the_pad(left, right):
+    assert pin_tracks(LEF.format(left=left, right=right), rules()) == {("ling_test_1", "Y"): [2]}
 
 
 @pytest.mark.parametrize("left, right", [(1.33, 1.55), (-0.11, 0.11)], ids=["right", "left"])
 def test_a_pin_on_the_cell_edge_fails(left, right):
     with pytest.raises(CheckError, match="outside the cell"):
-        pin_tracks(LEF.format(left=left, right=right))
+        pin_tracks(LEF.format(left=left, right=right), rules())
 
 
 @pytest.mark.parametrize("text, message", [
@@ -76,7 +109,7 @@ def test_a_pin_on_the_cell_edge_fails(left, right):
 ], ids=["empty", "no macro", "no size", "garbled size", "no pin", "no rectangle"])
 def test_garbled_lef_fails(text, message):
     with pytest.raises(CheckError, match=message):
-        pin_tracks(text)
+        pin_tracks(text, rules())
 
 
 def test_a_label_off_its_pin_fails(drawn, tmp_path):

@@ -2,13 +2,13 @@
 
 Static CMOS standard cells for IHP SG13G2 that carry the Ling adder of "Approaching a Nanosecond: A 32 bit Adder" (Bewick, Song, De Micheli, Flynn, Stanford) from ECL to 1.2 V logic on the kit's `sg13_lv` devices. The cells fit the rows of `sg13g2_stdcell` (3.78 um high, 0.48 um site) and abut the kit's cells in any order and flip. A 32-bit adder block built from them and routed by OpenROAD is the library's reason to exist.
 
-Each cell is described once in Python (`ling/library.py`): its pins and function, its pull-down and pull-up networks, its diffusion rows and its Metal1 routing. From that description the generator draws the layout with `klayout.db`, writes the schematic, and reads the LEF back from the drawn layout. Every rule value comes from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. The Liberty and Verilog timing come from ngspice runs on the netlists that `signoff extract` writes, at both corners of the specification, with every arc, sense and side state derived from the cell's function (see `doc/characterisation.md`).
+Each cell is described once in Python (`ling/library.py`), with its pins and function, its pull-down and pull-up networks and its diffusion rows. From that description the generator draws the layout with `klayout.db`, writes the schematic, and reads the LEF back from the drawn layout. It places the pins of `ling_pg_1` and `ling_mand_1` on the Metal1 track grid and routes them with a negotiated-congestion router (`ling/router.py`, see `doc/cells.md`). `ling_h_1` and `ling_sumsel_1` still carry their Metal1 routing in the description, until the router takes them over too. Every rule value comes from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. The Liberty and Verilog timing come from ngspice runs on the netlists that `signoff extract` writes, at both corners of the specification, with every arc, sense and side state derived from the cell's function (see `doc/characterisation.md`).
 
 ## Cells
 
 | Cell | Function | Devices | Width |
 |---|---|---|---|
-| `ling_pg_1` | `G_N = !(A&B)`, `T_N = !(A|B)`, `P = A^B` | 18 | 21 sites |
+| `ling_pg_1` | `G_N = !(A&B)`, `T_N = !(A|B)`, `P = A^B` | 18 | 19 sites |
 | `ling_mand_1` | `Y = A & !B_N & !C_N & !D_N & !E_N` | 12 | 20 sites |
 | `ling_h_1` | `H_N = !(A3&B3 \| A2&B2 \| (A2\|B2)&(A1&B1 \| (A1\|B1)&A0&B0))` | 24 | 31 sites |
 | `ling_sumsel_1` | `S = E ^ (G \| !T_N & C)`, with `C_N = !C` | 20 | 38 sites |

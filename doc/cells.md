@@ -4,7 +4,7 @@
 
 `ling_pg_1` forms the bit generate `G_N = !(A&B)`, the bit transmit `T_N = !(A|B)` and the propagate `P = A^B` of one operand bit, as gates 10 to 13 of figure 6 in "Approaching a Nanosecond", section 3. The XOR has its own first stage, an inner NOR2 that drives only the AOI21 of `P`, so a load on `G_N` or `T_N` does not slow `P`.
 
-The four stages share both inputs, and three outputs must cross them between the rows. So `A` runs in poly under the NMOS row and `B` in poly over the PMOS row, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 23 fingers. `A`, `B` and `G_N` run up to 2.245 um, and `T_N` and `P` up to the top of their wires at 1.83 um, so each pin holds a Via1 pad on two Metal1 tracks.
+The four stages share both inputs, and three outputs must cross them between the rows. So the rows leave a poly channel under the NMOS row and one over the PMOS row, where the router runs `A` and `B`, and the middle of the cell is left to Metal1. The channels shorten the fingers to 0.73 um (N) and 1.01 um (P). One device of each two-high stack takes a second finger, which brings every network back within twice the series resistance of `sg13g2_inv_1`. The cell has 18 transistors in 23 fingers. The generator places its pins and routes it (see Generated routing).
 
 ![ling_pg_1](pictures/ling_pg_1.png)
 
@@ -38,11 +38,42 @@ The inverter on `T_N` stands at the left end of both rows and the output `S` at 
 
 `ling_mand_1` is the special AND of section 3, `Y = A & !B_N & !C_N & !D_N & !E_N`. An inverter on `A` feeds a NOR5, so `A` is the slow input, as the level-shifted input is in the paper.
 
-The NOR5 pull-up is a five-high stack. Each of its devices folds into three 1.12 um fingers that share their nodes, and Metal1 over the PMOS row joins the shared nodes. The three fingers of each input are joined in poly just below the PMOS row, and the middle finger carries on down as the input's NMOS gate. `A` reaches down to 1.115 um and holds a Via1 pad on two Metal1 tracks, and `Y` on three. `B_N` to `E_N` stand between `Y` on the NMOS contact track and the wires of the PMOS stack, and hold one.
+The NOR5 pull-up is a five-high stack. Each of its devices folds into three 1.12 um fingers that share their nodes, and Metal1 over the PMOS row joins the shared nodes. The router joins the three fingers of each input in poly just below the PMOS row, and the middle finger carries on down as the input's NMOS gate. The generator places its pins and routes it (see Generated routing).
 
 ![ling_mand_1](pictures/ling_mand_1.png)
 
 The PMOS row under `VDD` holds the folded stack of the NOR5, and the pins `A`, `B_N` to `E_N` and `Y` sit between the rows over the NMOS row and `VSS`.
+
+## Generated routing
+
+The generator places the pins and routes `ling_pg_1` and `ling_mand_1` from their stages and column orders, with `ling/router.py`. `ling_h_1` and `ling_sumsel_1` keep their hand-drawn wires and their own tracks until the next step of release 4.
+
+The horizontal Metal1 tracks lie at k times 0.42 um from the cell's origin, the Metal1 pitch of the technology LEF, so the grid holds in an MX flip. The tracks at 0.42 um and 3.36 um are left out, since a wire there would be too close to a rail. Vertical wires run at every site and every column. The NMOS row is raised until its top contact sits on a track. Where a row's edge stops a contact short of a track, the contact sits up to 0.02 um off it, and its Metal1 pad still covers the track's wire. Poly runs on the gate columns, on a bar beside each row, on the gate-contact track at 1.68 um, and in the channels under the NMOS row and over the PMOS row where the rows leave them.
+
+Each signal pin is placed first, as a Metal1 bar that holds a Via1 pad at two crossings of a Metal2 track with a Metal1 track. A bar across two sites comes before one up two tracks, and a place that takes another net's contact places comes last. The router then routes every net with negotiated congestion (PathFinder). Each iteration rips up and routes all nets again, and a grid node that two nets share, or that lies closer than the kit's space to another net's node, costs more each time. It stops after 60 iterations. Where it fails, the pin nearest the collision moves, up to four placements, and then a free column goes in beside the diffusion with the most collisions, up to four columns. A cell that still does not route fails with the nets that collide and where, and no layout is written. The pin bars take the Metal1 pin purpose over all of their net's Metal1, as the kit's pins do.
+
+| Cell | Sites by hand | Sites routed | Free columns | Iterations | Generation time on 2 cores |
+|---|---|---|---|---|---|
+| `ling_pg_1` | 21 | 19 | none | 7 | 6.3 s |
+| `ling_mand_1` | 20 | 20 | none | 2 | 6.2 s |
+
+Every pin reaches two on-grid points on two Metal2 tracks. Metal2 track k lies at k times 0.48 um and Metal1 track k at k times 0.42 um from the cell's origin.
+
+| Cell | Pin | Metal2 tracks | Metal1 track |
+|---|---|---|---|
+| `ling_pg_1` | `A` | 5, 6 | 5 (2.10 um) |
+| `ling_pg_1` | `B` | 17, 18 | 4 (1.68 um) |
+| `ling_pg_1` | `G_N` | 1, 2 | 5 |
+| `ling_pg_1` | `T_N` | 3, 4 | 5 |
+| `ling_pg_1` | `P` | 7, 8 | 5 |
+| `ling_mand_1` | `A` | 1, 2 | 4 |
+| `ling_mand_1` | `B_N` | 7, 8 | 4 |
+| `ling_mand_1` | `C_N` | 9, 10 | 5 |
+| `ling_mand_1` | `D_N` | 13, 14 | 4 |
+| `ling_mand_1` | `E_N` | 18, 19 | 4 |
+| `ling_mand_1` | `Y` | 18, 19 | 5 |
+
+`make cells` prints these points for each routed pin. The widths, iterations and points are from `make cells` of the change that brought the router. Each time is one run of `python -m ling.generate cells` for the one cell under `taskset -c 0,1`, on an otherwise idle machine, and 4.6 s of it is Python's start and the reading of the PDKMaster technology.
 
 ## Pictures
 
@@ -54,9 +85,9 @@ Areas are the cells' boundaries. Pin capacitances are those of the committed Lib
 
 | Cell | Sites | Area (um2) | Pin capacitance (fF) |
 |---|---|---|---|
-| `ling_pg_1` | 21 | 38.10 | A 12.7, B 13.0 |
-| `ling_mand_1` | 20 | 36.29 | A 3.3, B_N 5.8, C_N 5.8, D_N 5.8, E_N 6.1 |
+| `ling_pg_1` | 19 | 34.47 | A 12.6, B 12.8 |
+| `ling_mand_1` | 20 | 36.29 | A 3.2, B_N 5.8, C_N 5.9, D_N 5.9, E_N 6.4 |
 | `ling_h_1` | 31 | 56.25 | A0 5.6, B0 5.5, A1 10.6, B1 12.2, A2 10.3, B2 12.0, A3 4.8, B3 4.5 |
 | `ling_sumsel_1` | 38 | 68.95 | E 8.1, G 8.4, T_N 8.7, C 6.3, C_N 5.3 |
 
-On `A` of `ling_pg_1` the side state decides. The Liberty's `rise_capacitance_range` runs from 10.2 fF with `B` low to 12.8 fF with `B` high. Release 1 measured the state with `B` low only, and signoff's runs, which met the other, were 18% above it.
+On `A` of `ling_pg_1` the side state decides. The Liberty's `rise_capacitance_range` runs from 10.4 fF with `B` low to 12.7 fF with `B` high. Release 1 measured the state with `B` low only, and signoff's runs, which met the other, were 18% above it.

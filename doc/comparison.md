@@ -41,9 +41,9 @@ Two tests check the bench against second sources. The kit side's `G_N` edge, the
 
 ## Results
 
-The tables are written by `python -m ling.compare report` from the benches' results. These come from the CI run of commit f57d345 on a clean clone under `taskset -c 0,1`, and `signoff sim` of each bench on the same tree gave the same tables. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
+The tables are written by `python -m ling.compare report` from the benches' results. These come from `signoff run` on the tree of the change that routes `ling_pg_1` and `ling_mand_1` with the generator, on an 8-core machine. CI prints them on every landing. Corners are `typ_1p20V_25C` and `slow_1p08V_125C`.
 
-Against the CI run of commit 72071fe, which ran every state at both corners with the earlier time steps and fixed windows, 142 of the 148 ratios moved by at most 0.02. The capacitance of `C_N` of `ling_mand_1` at the typical corner went from 2.35 to 2.32. The previous decks with only the new time steps gave 2.346, so most of the move comes from the charge now ending at the settled end, which leaves out about 1% of the charge into our `C_N`. The other five are slow-corner figures that now cover only the slowest states. The capacitance of `B1` of `ling_h_1` went from 2.16 to 2.40, since the state that draws the most charge into the kit's `B1` is not among the slowest. For the same reason on our side, `B2` went from 2.12 to 2.00, and `E` and `T_N` of `ling_sumsel_1` from 1.62 to 1.36 and from 2.85 to 2.15. The energy ratio of `ling_sumsel_1` went from 1.41 to 1.49. The slowest states tend to be those that charge the most inner nodes, so the slow corner's energies are now well above a mean over every state. Ours of `ling_h_1` is 24.6 fJ against 20.4 fJ over every state in a run of the same decks before this change, near the typical corner's 25.5 fJ despite the lower supply. Read the slow corner's energy and capacitance as figures of the slowest states, and the typical corner's as those of the whole cell.
+The generator's routing made `ling_pg_1` two sites narrower, so its area ratio fell from 1.31 to 1.19. Against the CI run of commit f57d345, with the hand-drawn routing, every other ratio of the two cells moved by 0.03 at most, except the capacitances of the `_N` inputs of `ling_mand_1`. Their ratios rose by 0.04 to 0.10. The routed inputs differ from the hand-drawn ones only in their poly and Metal1. In the CI run of commit f57d345, against that of commit 72071fe, which ran every state at both corners with the earlier time steps and fixed windows, 142 of the 148 ratios moved by at most 0.02. The capacitance of `C_N` of `ling_mand_1` at the typical corner went from 2.35 to 2.32. The previous decks with only the new time steps gave 2.346, so most of the move comes from the charge now ending at the settled end, which leaves out about 1% of the charge into our `C_N`. The other five are slow-corner figures that now cover only the slowest states. The capacitance of `B1` of `ling_h_1` went from 2.16 to 2.40, since the state that draws the most charge into the kit's `B1` is not among the slowest. For the same reason on our side, `B2` went from 2.12 to 2.00, and `E` and `T_N` of `ling_sumsel_1` from 1.62 to 1.36 and from 2.85 to 2.15. The energy ratio of `ling_sumsel_1` went from 1.41 to 1.49. The slowest states tend to be those that charge the most inner nodes, so the slow corner's energies are now well above a mean over every state. Ours of `ling_h_1` is 24.6 fJ against 20.4 fJ over every state in a run of the same decks before this change, near the typical corner's 25.5 fJ despite the lower supply. Read the slow corner's energy and capacitance as figures of the slowest states, and the typical corner's as those of the whole cell.
 
 ### Outputs
 
@@ -51,14 +51,14 @@ Against the CI run of commit 72071fe, which ran every state at both corners with
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | `ling_h_1` | `H_N` | typ_1p20V_25C | 327 | 300 | 1.09 | 392 | 394 | 0.99 | 331 | 321 | 1.03 | 25.5 | 19.5 | 1.31 |
 | `ling_h_1` | `H_N` | slow_1p08V_125C | 496 | 458 | 1.08 | 603 | 612 | 0.99 | 507 | 498 | 1.02 | 24.6 | 18.8 | 1.31 |
-| `ling_mand_1` | `Y` | typ_1p20V_25C | 196 | 271 | 0.72 | 249 | 397 | 0.63 | 199 | 392 | 0.51 | 20.9 | 15.8 | 1.32 |
-| `ling_mand_1` | `Y` | slow_1p08V_125C | 292 | 409 | 0.71 | 379 | 615 | 0.62 | 310 | 608 | 0.51 | 16.7 | 12.6 | 1.33 |
-| `ling_pg_1` | `G_N` | typ_1p20V_25C | 76 | 81 | 0.93 | 111 | 126 | 0.88 | 108 | 123 | 0.88 | 26.3 | 24.3 | 1.08 |
-| `ling_pg_1` | `G_N` | slow_1p08V_125C | 108 | 118 | 0.92 | 170 | 195 | 0.87 | 167 | 203 | 0.82 | 21.0 | 19.2 | 1.09 |
-| `ling_pg_1` | `T_N` | typ_1p20V_25C | 85 | 100 | 0.85 | 137 | 163 | 0.84 | 148 | 181 | 0.82 | 29.4 | 27.5 | 1.07 |
-| `ling_pg_1` | `T_N` | slow_1p08V_125C | 123 | 144 | 0.86 | 208 | 247 | 0.84 | 230 | 281 | 0.82 | 23.4 | 21.9 | 1.07 |
-| `ling_pg_1` | `P` | typ_1p20V_25C | 123 | 136 | 0.91 | 178 | 198 | 0.90 | 172 | 189 | 0.91 | 27.8 | 25.9 | 1.07 |
-| `ling_pg_1` | `P` | slow_1p08V_125C | 180 | 200 | 0.90 | 269 | 301 | 0.89 | 266 | 293 | 0.91 | 22.2 | 20.5 | 1.08 |
+| `ling_mand_1` | `Y` | typ_1p20V_25C | 198 | 271 | 0.73 | 252 | 397 | 0.64 | 201 | 392 | 0.51 | 21.2 | 15.8 | 1.34 |
+| `ling_mand_1` | `Y` | slow_1p08V_125C | 296 | 409 | 0.72 | 383 | 615 | 0.62 | 312 | 608 | 0.51 | 17.0 | 12.6 | 1.35 |
+| `ling_pg_1` | `G_N` | typ_1p20V_25C | 74 | 81 | 0.92 | 110 | 126 | 0.87 | 107 | 123 | 0.87 | 26.2 | 24.3 | 1.08 |
+| `ling_pg_1` | `G_N` | slow_1p08V_125C | 106 | 118 | 0.90 | 167 | 195 | 0.86 | 165 | 203 | 0.81 | 20.9 | 19.2 | 1.09 |
+| `ling_pg_1` | `T_N` | typ_1p20V_25C | 85 | 100 | 0.86 | 137 | 163 | 0.84 | 149 | 181 | 0.83 | 29.8 | 27.5 | 1.08 |
+| `ling_pg_1` | `T_N` | slow_1p08V_125C | 123 | 144 | 0.86 | 208 | 247 | 0.84 | 232 | 281 | 0.82 | 23.7 | 21.9 | 1.08 |
+| `ling_pg_1` | `P` | typ_1p20V_25C | 125 | 136 | 0.92 | 180 | 198 | 0.91 | 173 | 189 | 0.92 | 28.0 | 25.9 | 1.08 |
+| `ling_pg_1` | `P` | slow_1p08V_125C | 183 | 200 | 0.91 | 272 | 301 | 0.90 | 268 | 293 | 0.91 | 22.3 | 20.5 | 1.08 |
 | `ling_sumsel_1` | `S` | typ_1p20V_25C | 239 | 222 | 1.08 | 301 | 260 | 1.16 | 280 | 131 | 2.14 | 24.7 | 18.0 | 1.37 |
 | `ling_sumsel_1` | `S` | slow_1p08V_125C | 362 | 340 | 1.07 | 464 | 410 | 1.13 | 437 | 215 | 2.03 | 26.0 | 17.5 | 1.49 |
 
@@ -82,27 +82,27 @@ Against the CI run of commit 72071fe, which ran every state at both corners with
 | `ling_h_1` | B2 to H_N | slow_1p08V_125C | 418 | 344 | 1.22 |
 | `ling_h_1` | B3 to H_N | typ_1p20V_25C | 200 | 205 | 0.97 |
 | `ling_h_1` | B3 to H_N | slow_1p08V_125C | 299 | 305 | 0.98 |
-| `ling_mand_1` | A to Y | typ_1p20V_25C | 196 | 240 | 0.82 |
-| `ling_mand_1` | A to Y | slow_1p08V_125C | 292 | 364 | 0.80 |
-| `ling_mand_1` | B_N to Y | typ_1p20V_25C | 159 | 206 | 0.77 |
-| `ling_mand_1` | B_N to Y | slow_1p08V_125C | 238 | 309 | 0.77 |
-| `ling_mand_1` | C_N to Y | typ_1p20V_25C | 148 | 271 | 0.55 |
-| `ling_mand_1` | C_N to Y | slow_1p08V_125C | 223 | 409 | 0.54 |
-| `ling_mand_1` | D_N to Y | typ_1p20V_25C | 130 | 218 | 0.60 |
-| `ling_mand_1` | D_N to Y | slow_1p08V_125C | 196 | 326 | 0.60 |
-| `ling_mand_1` | E_N to Y | typ_1p20V_25C | 103 | 221 | 0.47 |
-| `ling_mand_1` | E_N to Y | slow_1p08V_125C | 155 | 330 | 0.47 |
-| `ling_pg_1` | A to G_N | typ_1p20V_25C | 68 | 78 | 0.88 |
-| `ling_pg_1` | A to G_N | slow_1p08V_125C | 96 | 112 | 0.86 |
-| `ling_pg_1` | A to P | typ_1p20V_25C | 123 | 134 | 0.91 |
-| `ling_pg_1` | A to P | slow_1p08V_125C | 180 | 197 | 0.91 |
-| `ling_pg_1` | A to T_N | typ_1p20V_25C | 82 | 100 | 0.82 |
-| `ling_pg_1` | A to T_N | slow_1p08V_125C | 114 | 144 | 0.79 |
-| `ling_pg_1` | B to G_N | typ_1p20V_25C | 76 | 81 | 0.93 |
-| `ling_pg_1` | B to G_N | slow_1p08V_125C | 108 | 118 | 0.92 |
-| `ling_pg_1` | B to P | typ_1p20V_25C | 123 | 136 | 0.91 |
-| `ling_pg_1` | B to P | slow_1p08V_125C | 180 | 200 | 0.90 |
-| `ling_pg_1` | B to T_N | typ_1p20V_25C | 85 | 96 | 0.88 |
+| `ling_mand_1` | A to Y | typ_1p20V_25C | 198 | 240 | 0.83 |
+| `ling_mand_1` | A to Y | slow_1p08V_125C | 296 | 364 | 0.81 |
+| `ling_mand_1` | B_N to Y | typ_1p20V_25C | 162 | 206 | 0.78 |
+| `ling_mand_1` | B_N to Y | slow_1p08V_125C | 242 | 309 | 0.78 |
+| `ling_mand_1` | C_N to Y | typ_1p20V_25C | 150 | 271 | 0.56 |
+| `ling_mand_1` | C_N to Y | slow_1p08V_125C | 226 | 409 | 0.55 |
+| `ling_mand_1` | D_N to Y | typ_1p20V_25C | 132 | 218 | 0.61 |
+| `ling_mand_1` | D_N to Y | slow_1p08V_125C | 199 | 326 | 0.61 |
+| `ling_mand_1` | E_N to Y | typ_1p20V_25C | 105 | 221 | 0.48 |
+| `ling_mand_1` | E_N to Y | slow_1p08V_125C | 158 | 330 | 0.48 |
+| `ling_pg_1` | A to G_N | typ_1p20V_25C | 67 | 78 | 0.86 |
+| `ling_pg_1` | A to G_N | slow_1p08V_125C | 93 | 112 | 0.83 |
+| `ling_pg_1` | A to P | typ_1p20V_25C | 124 | 134 | 0.92 |
+| `ling_pg_1` | A to P | slow_1p08V_125C | 181 | 197 | 0.92 |
+| `ling_pg_1` | A to T_N | typ_1p20V_25C | 83 | 100 | 0.84 |
+| `ling_pg_1` | A to T_N | slow_1p08V_125C | 116 | 144 | 0.81 |
+| `ling_pg_1` | B to G_N | typ_1p20V_25C | 74 | 81 | 0.92 |
+| `ling_pg_1` | B to G_N | slow_1p08V_125C | 106 | 118 | 0.90 |
+| `ling_pg_1` | B to P | typ_1p20V_25C | 125 | 136 | 0.92 |
+| `ling_pg_1` | B to P | slow_1p08V_125C | 183 | 200 | 0.91 |
+| `ling_pg_1` | B to T_N | typ_1p20V_25C | 85 | 96 | 0.89 |
 | `ling_pg_1` | B to T_N | slow_1p08V_125C | 123 | 137 | 0.90 |
 | `ling_sumsel_1` | C to S | typ_1p20V_25C | 215 | 192 | 1.12 |
 | `ling_sumsel_1` | C to S | slow_1p08V_125C | 325 | 294 | 1.11 |
@@ -133,20 +133,20 @@ Against the CI run of commit 72071fe, which ran every state at both corners with
 | `ling_h_1` | `A3` | slow_1p08V_125C | 4.6 | 3.0 | 1.52 |
 | `ling_h_1` | `B3` | typ_1p20V_25C | 4.5 | 3.2 | 1.38 |
 | `ling_h_1` | `B3` | slow_1p08V_125C | 4.3 | 3.1 | 1.38 |
-| `ling_mand_1` | `A` | typ_1p20V_25C | 3.3 | 3.1 | 1.06 |
-| `ling_mand_1` | `A` | slow_1p08V_125C | 3.2 | 2.9 | 1.07 |
-| `ling_mand_1` | `B_N` | typ_1p20V_25C | 5.9 | 3.2 | 1.83 |
-| `ling_mand_1` | `B_N` | slow_1p08V_125C | 5.6 | 3.1 | 1.82 |
-| `ling_mand_1` | `C_N` | typ_1p20V_25C | 5.9 | 2.5 | 2.32 |
-| `ling_mand_1` | `C_N` | slow_1p08V_125C | 5.6 | 2.4 | 2.30 |
-| `ling_mand_1` | `D_N` | typ_1p20V_25C | 5.8 | 3.1 | 1.87 |
-| `ling_mand_1` | `D_N` | slow_1p08V_125C | 5.6 | 3.0 | 1.85 |
-| `ling_mand_1` | `E_N` | typ_1p20V_25C | 6.1 | 3.0 | 2.04 |
-| `ling_mand_1` | `E_N` | slow_1p08V_125C | 5.9 | 2.9 | 2.06 |
-| `ling_pg_1` | `A` | typ_1p20V_25C | 12.8 | 10.6 | 1.20 |
-| `ling_pg_1` | `A` | slow_1p08V_125C | 12.3 | 10.2 | 1.21 |
-| `ling_pg_1` | `B` | typ_1p20V_25C | 13.1 | 10.1 | 1.30 |
-| `ling_pg_1` | `B` | slow_1p08V_125C | 12.5 | 9.7 | 1.29 |
+| `ling_mand_1` | `A` | typ_1p20V_25C | 3.2 | 3.1 | 1.03 |
+| `ling_mand_1` | `A` | slow_1p08V_125C | 3.1 | 2.9 | 1.04 |
+| `ling_mand_1` | `B_N` | typ_1p20V_25C | 6.0 | 3.2 | 1.87 |
+| `ling_mand_1` | `B_N` | slow_1p08V_125C | 5.7 | 3.1 | 1.87 |
+| `ling_mand_1` | `C_N` | typ_1p20V_25C | 6.1 | 2.5 | 2.42 |
+| `ling_mand_1` | `C_N` | slow_1p08V_125C | 5.8 | 2.4 | 2.40 |
+| `ling_mand_1` | `D_N` | typ_1p20V_25C | 6.0 | 3.1 | 1.93 |
+| `ling_mand_1` | `D_N` | slow_1p08V_125C | 5.8 | 3.0 | 1.92 |
+| `ling_mand_1` | `E_N` | typ_1p20V_25C | 6.4 | 3.0 | 2.14 |
+| `ling_mand_1` | `E_N` | slow_1p08V_125C | 6.2 | 2.9 | 2.16 |
+| `ling_pg_1` | `A` | typ_1p20V_25C | 12.7 | 10.6 | 1.19 |
+| `ling_pg_1` | `A` | slow_1p08V_125C | 12.2 | 10.2 | 1.20 |
+| `ling_pg_1` | `B` | typ_1p20V_25C | 13.0 | 10.1 | 1.28 |
+| `ling_pg_1` | `B` | slow_1p08V_125C | 12.4 | 9.7 | 1.28 |
 | `ling_sumsel_1` | `E` | typ_1p20V_25C | 8.1 | 5.0 | 1.62 |
 | `ling_sumsel_1` | `E` | slow_1p08V_125C | 6.6 | 4.8 | 1.36 |
 | `ling_sumsel_1` | `G` | typ_1p20V_25C | 8.5 | 3.3 | 2.60 |
@@ -166,16 +166,16 @@ Against the CI run of commit 72071fe, which ran every state at both corners with
 | `ling_h_1` | slow_1p08V_125C | `sg13g2_a22oi_1`, `sg13g2_nor2_1`, `sg13g2_nor2_1`, `sg13g2_nor3_1`, `sg13g2_a221oi_1` | 56.2 | 49.0 | 1.15 | 1.787 | 2.449 | 0.73 |
 | `ling_mand_1` | typ_1p20V_25C | `sg13g2_nand2b_1`, `sg13g2_nor4_1` | 36.3 | 20.0 | 1.82 | 0.168 | 0.153 | 1.10 |
 | `ling_mand_1` | slow_1p08V_125C | `sg13g2_nand2b_1`, `sg13g2_nor4_1` | 36.3 | 20.0 | 1.82 | 1.554 | 0.881 | 1.76 |
-| `ling_pg_1` | typ_1p20V_25C | `sg13g2_nor2_1`, `sg13g2_nand2_1`, `sg13g2_xor2_1` | 38.1 | 29.0 | 1.31 | 0.300 | 0.240 | 1.25 |
-| `ling_pg_1` | slow_1p08V_125C | `sg13g2_nor2_1`, `sg13g2_nand2_1`, `sg13g2_xor2_1` | 38.1 | 29.0 | 1.31 | 1.910 | 1.554 | 1.23 |
+| `ling_pg_1` | typ_1p20V_25C | `sg13g2_nor2_1`, `sg13g2_nand2_1`, `sg13g2_xor2_1` | 34.5 | 29.0 | 1.19 | 0.300 | 0.240 | 1.25 |
+| `ling_pg_1` | slow_1p08V_125C | `sg13g2_nor2_1`, `sg13g2_nand2_1`, `sg13g2_xor2_1` | 34.5 | 29.0 | 1.19 | 1.910 | 1.554 | 1.23 |
 | `ling_sumsel_1` | typ_1p20V_25C | `sg13g2_inv_1`, `sg13g2_a21oi_1`, `sg13g2_xnor2_1` | 68.9 | 29.0 | 2.38 | 0.300 | 0.278 | 1.08 |
 | `ling_sumsel_1` | slow_1p08V_125C | `sg13g2_inv_1`, `sg13g2_a21oi_1`, `sg13g2_xnor2_1` | 68.9 | 29.0 | 2.38 | 2.013 | 1.548 | 1.30 |
 
 ## What the ratios mean for the adder
 
-`ling_pg_1` earns its place. It is 7 to 21% faster than the three kit cells on every arc, at both corners and both loads, for 31% more area, 20 to 30% more input capacitance, 7 to 9% more energy and about a quarter more leakage. The cost is the XOR's own first stage, four transistors that keep `P` as fast with 20 fF on `G_N` and `T_N` as with nothing there (the spec row `pg_load`).
+`ling_pg_1` earns its place. It is 8 to 19% faster than the three kit cells on every arc, at both corners and both loads, for 19% more area, 19 to 28% more input capacitance, 8 to 9% more energy and about a quarter more leakage. The cost is the XOR's own first stage, four transistors that keep `P` as fast with 20 fF on `G_N` and `T_N` as with nothing there (the spec row `pg_load`).
 
-`ling_mand_1` is 18 to 55% faster than `sg13g2_nand2b_1` and `sg13g2_nor4_1` on every arc. Every path of the kit's pair has two stages, and the output of `sg13g2_nor4_1` rises through a four-high stack of single fingers, so its transition is twice ours. Our cell pays with 1.8 times the area, up to 2.3 times the capacitance on the `_N` inputs and a third more energy.
+`ling_mand_1` is 17 to 52% faster than `sg13g2_nand2b_1` and `sg13g2_nor4_1` on every arc. Every path of the kit's pair has two stages, and the output of `sg13g2_nor4_1` rises through a four-high stack of single fingers, so its transition is twice ours. Our cell pays with 1.8 times the area, up to 2.4 times the capacitance on the `_N` inputs and a third more energy.
 
 `ling_h_1` is no faster than the kit's three stages. At the fanout it is 8 to 9% slower, and `A2` and `B2` lose by 22 to 24%. At 20 fF the two sides are even. One stage saves two gate delays, but its pull-up is five devices high with two fingers a device, sized only to the rule's limit of twice the resistance of `sg13g2_inv_1`, and its inner nodes charge through that stack. The kit's stages are at most three high. On the path from the operands to the lookahead, `ling_h_1` gives no gain at X1, and its inputs load the operand nets with 1.4 to 2.2 times the kit's capacitance at the typical corner.
 
