@@ -90,6 +90,11 @@ def test_a_contact_off_its_track_still_covers_the_track_s_wire(layouts):
             assert middle - pad <= track - wire and track + wire <= middle + pad
 
 
+def test_the_routed_cells_carry_no_hand_routing():
+    for name in ROUTED:
+        assert cell(name).rows.routing is None, name
+
+
 def test_the_cells_are_no_wider_than_by_hand(layouts):
     hand = {"ling_mand_1": 20, "ling_pg_1": 21}
     for name, layout in layouts.items():

@@ -48,7 +48,7 @@ The PMOS row under `VDD` holds the folded stack of the NOR5, and the pins `A`, `
 
 The generator places the pins and routes `ling_pg_1` and `ling_mand_1` from their stages and column orders, with `ling/router.py`. `ling_h_1` and `ling_sumsel_1` keep their hand-drawn wires and their own tracks until the next step of release 4.
 
-The horizontal Metal1 tracks lie at k times 0.42 um from the cell's origin, the Metal1 pitch of the technology LEF, so the grid holds in an MX flip. The tracks at 0.42 um and 3.36 um are left out, since a wire there would be too close to a rail. Vertical wires run at every site and every column. The NMOS row is raised until its top contact sits on a track. Where a row's edge stops a contact short of a track, the contact sits up to 0.02 um off it, and its Metal1 pad still covers the track's wire. Poly runs on the gate columns, on a bar beside each row, on the gate-contact track at 1.68 um, and in the channels under the NMOS row and over the PMOS row where the rows leave them.
+The horizontal Metal1 tracks lie at k times 0.42 um from the cell's origin, the Metal1 pitch of the technology LEF, so the grid holds in an MX flip. The tracks at 0.42 um and 3.36 um are left out, since a wire there would be too close to a rail. Vertical wires run at every site and every column. The NMOS row is raised until its top contact sits on a track. Where a row's edge stops a contact short of a track, the contact may sit up to 0.05 um off it, so that its Metal1 pad still covers the track's wire. In `ling_pg_1` the contacts beside the two poly channels sit 0.02 um off their tracks. Poly runs on the gate columns, on a bar beside each row, on the gate-contact track at 1.68 um, and in the channels under the NMOS row and over the PMOS row where the rows leave them.
 
 Each signal pin is placed first, as a Metal1 bar that holds a Via1 pad at two crossings of a Metal2 track with a Metal1 track. A bar across two sites comes before one up two tracks, and a place that takes another net's contact places comes last. The router then routes every net with negotiated congestion (PathFinder). Each iteration rips up and routes all nets again, and a grid node that two nets share, or that lies closer than the kit's space to another net's node, costs more each time. It stops after 60 iterations. Where it fails, the pin nearest the collision moves, up to four placements, and then a free column goes in beside the diffusion with the most collisions, up to four columns. A cell that still does not route fails with the nets that collide and where, and no layout is written. The pin bars take the Metal1 pin purpose over all of their net's Metal1, as the kit's pins do.
 

@@ -62,5 +62,7 @@ The platform's power grid needs a core at least 53.6 um wide and high for its To
 | `make block` with `ling_sumsel_1` added, in `.ci/run` on a clean clone under `taskset -c 0,1` | 48 s | 0 routing violations, 0 antenna violations, 828 instances with fill; the check finds all 24 planned instances in place |
 | `routed` in the same CI run | 37 s | all four cells used as drawn, KLayout DRC clean, LVS 302 devices match |
 | `make block` with `ling_h_1`'s `A1` on three tracks, in `.ci/run` on a clean clone under `taskset -c 0,1` | 87 s | 0 routing violations, 0 antenna violations, 828 instances with fill; the check finds all 24 planned instances in place. signoff's bench `pins` counted 3 access points or more on every pin of ours, counting points by x alone. The on-grid count that replaced it finds two or more on 14 of our 26 pins, one on 11 and none on `A1` of `ling_h_1` (`doc/pin_access.md`) |
+| `make block` with `ling_pg_1` and `ling_mand_1` routed by the generator, in `.ci/run` on a clean clone of 914a88f under `taskset -c 0,1` | 227 s, with the pin-access count | 0 routing violations, 0 antenna violations, 832 instances with fill; the check finds all 24 planned instances in place. Every pin of `ling_pg_1` and `ling_mand_1` reaches two on-grid points or more, and 8 pins of `ling_h_1` and `ling_sumsel_1` do not (`doc/pin_access.md`) |
+| `routed` in the same CI run | 116 s | all four cells used as drawn, KLayout DRC clean, LVS 302 devices match |
 
 Two runs from an empty `build/block/`, with the first two cells, wrote the same database at every step.
