@@ -54,8 +54,8 @@ Each signal pin is placed first, as a Metal1 bar that holds a Via1 pad at two cr
 
 | Cell | Sites by hand | Sites routed | Free columns | Iterations | Generation time on 2 cores |
 |---|---|---|---|---|---|
-| `ling_pg_1` | 21 | 19 | none | 7 | 6.3 s |
-| `ling_mand_1` | 20 | 20 | none | 2 | 6.2 s |
+| `ling_pg_1` | 21 | 19 | none | 7 | 1.0 to 1.2 s |
+| `ling_mand_1` | 20 | 20 | none | 2 | 0.75 to 0.81 s |
 
 Every pin reaches two on-grid points on two Metal2 tracks. Metal2 track k lies at k times 0.48 um and Metal1 track k at k times 0.42 um from the cell's origin.
 
@@ -73,7 +73,7 @@ Every pin reaches two on-grid points on two Metal2 tracks. Metal2 track k lies a
 | `ling_mand_1` | `E_N` | 18, 19 | 4 |
 | `ling_mand_1` | `Y` | 18, 19 | 5 |
 
-`make cells` prints these points for each routed pin. The widths, iterations and points are from `make cells` of the change that brought the router. Each time is one run of `python -m ling.generate cells` for the one cell under `taskset -c 0,1`, on an otherwise idle machine, and 4.6 s of it is Python's start and the reading of the PDKMaster technology.
+`make cells` prints these points for each routed pin. The widths, iterations and points are from `make cells` of the change that brought the router. Each time is the range of three runs of `draw` for the cell, from the stages to the finished layout, in one Python process under `taskset -c 0,1` on an otherwise idle machine. Python's start and the reading of the PDKMaster technology come on top, once for all cells, and took 2.8 to 4.7 s in eight runs of that part alone.
 
 ## Pictures
 
