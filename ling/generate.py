@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .characterise import CORNERS, MeasurementError, characterise
 from .layout import CellLayout
-from .lef import lef_file
+from .lef import lef_file, width
 from .liberty import area, liberty
 from .library import CELLS, cell as load_cell
 from .network import DescriptionError
@@ -74,7 +74,7 @@ def views_step(gds_folder, extracted, work, workers, folder):
         if not gds.is_file():
             raise DescriptionError(f"{gds} is missing; run make cells first")
         files[Path(folder, "lef", f"{cell.name}.lef")] = lef_file([(cell, gds)])
-        widths[cell.name] = draw(cell).width
+        widths[cell.name] = width(gds, cell.name)
     measured = characterise(cells, list(CORNERS), extracted, work, workers)
     for corner in CORNERS:
         entries = [(cell, area(widths[cell.name]), measured[(cell.name, corner)]) for cell in cells]

@@ -48,6 +48,11 @@ def read_pins(gds_path, cell_name):
     return layout, metal, pin_shapes, pins, box, dbu
 
 
+def width(gds_path, cell_name):
+    """um, the width of the cell's boundary in its GDS."""
+    return read_pins(gds_path, cell_name)[4].width()
+
+
 def lef(cell, gds_path):
     layout, metal, pin_shapes, pins, boundary, dbu = read_pins(gds_path, cell.name)
     missing = [name for name in cell.pins if name not in pins]

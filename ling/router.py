@@ -535,7 +535,9 @@ class Router:
 
     def _occupy(self, index, net, step):
         for other in (index, *self.conflict[index]):
-            counter = self.near.setdefault(other, Counter())
+            counter = self.near.get(other)
+            if counter is None:
+                counter = self.near[other] = Counter()
             counter[net] += step
             if counter[net] == 0:
                 del counter[net]

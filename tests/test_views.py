@@ -4,7 +4,7 @@ import pytest
 
 from ling import template
 from ling.checks import CheckError, pin_tracks
-from ling.lef import lef_file
+from ling.lef import lef_file, width
 from ling.library import CELLS, cell
 from ling.network import DescriptionError
 from ling.rules import rules
@@ -128,3 +128,10 @@ def test_a_label_off_its_pin_fails(drawn, tmp_path):
     layout.write(str(moved))
     with pytest.raises(DescriptionError, match="label A"):
         lef_file([(description, moved)])
+
+
+def test_the_width_is_read_from_the_cell_s_boundary(drawn):
+    description, layout, path = drawn["ling_mand_1"]
+    assert width(path, description.name) == pytest.approx(layout.width)
+    with pytest.raises(DescriptionError, match="has no cell nokit_inv_1"):
+        width(path, "nokit_inv_1")
