@@ -502,7 +502,7 @@ def _grid():
     return [(row, column) for row in range(len(SLEWS)) for column in range(len(LOADS))]
 
 
-def _window(arc, edge):
+def edge_window(arc, edge):
     """The window (r or f of the related pin) in which the output makes this edge."""
     rising_output = edge == "rise"
     positive = arc.sense == "positive_unate"
@@ -570,7 +570,7 @@ def choose(plan, screened):
     chosen, runs = {}, {}
     for arc in found:
         for edge in ("rise", "fall"):
-            window = _window(arc, edge)
+            window = edge_window(arc, edge)
             state = arc.states[0]
             if len(arc.states) > 1:
                 state = slowest({state: screened[arc.pin, state].delays[arc.output, window] for state in arc.states})
@@ -666,7 +666,7 @@ class Characteriser:
         entry = ArcTables(arc, {}, {}, {})
         for edge in ("rise", "fall"):
             state = chosen[arc.name, edge]
-            window = _window(arc, edge)
+            window = edge_window(arc, edge)
             results = tables[arc.pin, state]
             entry.delay[edge] = [[results[row, column].delays[arc.output, window] for column in range(len(LOADS))]
                                  for row in range(len(SLEWS))]

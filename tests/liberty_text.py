@@ -16,3 +16,11 @@ def table_entry(group, kind, row, column):
     values = re.search(r"values \((.*?)\);", body, re.S).group(1)
     rows = [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]+)"', values)]
     return rows[row][column]
+
+
+def timing_group(liberty, name, pin):
+    """The first timing group of the cell whose related pin is this one."""
+    group = cell_group(liberty, name)
+    start = group.index(f'related_pin : "{pin}";')
+    end = group.find("timing () {", start)
+    return group[start:end if end > 0 else len(group)]

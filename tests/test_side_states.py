@@ -3,9 +3,10 @@ import json
 import pytest
 
 from ling import arcs
-from ling.characterise import CORNERS, LOADS, SCREEN_FILE, SCREEN_POINT, SLEWS, MeasurementError, read_screen, slowest
+from ling.characterise import (CORNERS, LOADS, SCREEN_FILE, SCREEN_POINT, SLEWS, MeasurementError, edge_window, read_screen,
+                               slowest)
 from ling.library import CELLS, cell
-from liberty_text import cell_group, table_entry
+from liberty_text import table_entry, timing_group
 
 # The characteriser screens every sensitising state of each unate arc of
 # several states at one grid point, once per cell and corner, and takes the
@@ -35,29 +36,17 @@ def arc_named(name, arc_name):
     return arc
 
 
-def window_of(arc, edge):
-    # the window of the related pin in which the output makes this edge
-    return "r" if (edge == "rise") == (arc.sense == "positive_unate") else "f"
-
-
-def timing_group(text, name, pin):
-    group = cell_group(text, name)
-    start = group.index(f'related_pin : "{pin}";')
-    end = group.find("timing () {", start)
-    return group[start:end if end > 0 else len(group)]
-
-
 @pytest.mark.parametrize("corner, name, arc_name, edge", CASES)
 def test_every_sensitising_state_is_screened(screened, corner, name, arc_name, edge):
     arc = arc_named(name, arc_name)
-    found = screened.get((name, corner, arc_name, window_of(arc, edge)), {})
+    found = screened.get((name, corner, arc_name, edge_window(arc, edge)), {})
     assert sorted(found) == sorted(arcs.when_text(state) for state in arc.states)
 
 
 @pytest.mark.parametrize("corner, name, arc_name, edge", CASES)
 def test_the_table_carries_the_slowest_screened_state(screened, liberty, corner, name, arc_name, edge):
     arc = arc_named(name, arc_name)
-    delays = screened[name, corner, arc_name, window_of(arc, edge)]
+    delays = screened[name, corner, arc_name, edge_window(arc, edge)]
     worst = delays[slowest(delays)]
     table = table_entry(timing_group(liberty[corner], name, arc.pin), f"cell_{edge}", *SCREEN_POINT) * 1e-9
     assert abs(table - worst) <= max(TOLERANCE_PS * 1e-12, TOLERANCE_SHARE * worst), \
