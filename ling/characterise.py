@@ -56,8 +56,18 @@ SLEWS = (0.0186, 0.06, 0.15, 0.4, 1.0)          # ns, 20% to 80%
 LOADS = (0.001, 0.005, 0.015, 0.04, 0.1)        # pF
 
 # grid points (slew, load) by index
-SCREEN_POINT = (2, 2)
 CAPACITANCE_POINT = (1, 0)
+
+# Screen every sensitising state at the middle of the grid and at both ends
+# of the load axis at the slowest edge. A slow edge turns on a transistor deep
+# in a stack late, so the slowest state there is often another than in the
+# middle. Between these points the tables take the slowest of the candidates.
+SCREEN_POINTS = ((2, 2), (4, 0), (4, 4))
+
+# A screen point's slowest state becomes a candidate of its own only where it
+# beats every earlier candidate there by more than this. Dozens of states tie
+# within a picosecond, and each candidate costs a table.
+TIE = 0.5e-12
 
 DELAY_THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -479,6 +489,7 @@ class ArcTables:
     delay: dict                     # edge -> 5 x 5 in s
     transition: dict
     energy: dict                    # edge -> 5 x 5 in J, internal
+    states: dict = field(default_factory=dict)      # edge -> 5 x 5 side states that gave the entries
 
 
 @dataclass
@@ -510,9 +521,13 @@ def edge_window(arc, edge):
 
 
 # The screen: every sensitising state of each unate arc of several states,
-# at one grid point. The characteriser takes the slowest, and the side-state
-# test reads the same file.
+# at each screen point. The characteriser chooses its candidates from it, and
+# the side-state tests read the same file.
 SCREEN_FILE = "screen.json"
+
+
+def _screen_points():
+    return [[SLEWS[row], LOADS[column]] for row, column in SCREEN_POINTS]
 
 
 def write_screen(path, plans, screened):
@@ -523,32 +538,34 @@ def write_screen(path, plans, screened):
             if len(arc.states) == 1:
                 continue
             for state in arc.states:
-                for (output, window), delay in sorted(results[arc.pin, state].delays.items()):
-                    if output == arc.output:
-                        rows.append({"cell": name, "corner": corner_name, "arc": arc.name, "window": window,
-                                     "state": arc_rules.when_text(state), "delay": delay})
+                for point in SCREEN_POINTS:
+                    for (output, window), delay in sorted(results[arc.pin, state][point].delays.items()):
+                        if output == arc.output:
+                            rows.append({"cell": name, "corner": corner_name, "arc": arc.name, "window": window,
+                                         "slew": SLEWS[point[0]], "load": LOADS[point[1]],
+                                         "state": arc_rules.when_text(state), "delay": delay})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    document = {"slew": SLEWS[SCREEN_POINT[0]], "load": LOADS[SCREEN_POINT[1]], "rows": rows}
-    path.write_text(json.dumps(document, indent=1) + "\n")
+    path.write_text(json.dumps({"points": _screen_points(), "rows": rows}, indent=1) + "\n")
 
 
 def read_screen(path):
-    """(cell, corner, arc name, window) -> {when text: delay in s}, from the characteriser's screen file."""
+    """(cell, corner, arc name, window, point) -> {when text: delay in s}, from the characteriser's screen file."""
     try:
         document = json.loads(Path(path).read_text())
     except OSError as error:
         raise MeasurementError(f"{path} is missing; run make views first") from error
     except ValueError as error:
         raise MeasurementError(f"{path} is not readable JSON: {error}") from error
-    if not isinstance(document, dict) or document.get("slew") != SLEWS[SCREEN_POINT[0]] \
-            or document.get("load") != LOADS[SCREEN_POINT[1]] or not isinstance(document.get("rows"), list):
-        raise MeasurementError(f"{path} is not a screen at the point ({SLEWS[SCREEN_POINT[0]]} ns, "
-                               f"{LOADS[SCREEN_POINT[1]]} pF)")
+    if not isinstance(document, dict) or document.get("points") != _screen_points() \
+            or not isinstance(document.get("rows"), list):
+        raise MeasurementError(f"{path} is not a screen at the points {_screen_points()} (ns, pF)")
+    points = {(SLEWS[row], LOADS[column]): (row, column) for row, column in SCREEN_POINTS}
     found = {}
     for row in document["rows"]:
         try:
-            key = (row["cell"], row["corner"], row["arc"], row["window"])
+            point = points[row["slew"], row["load"]]
+            key = (row["cell"], row["corner"], row["arc"], row["window"], point)
             delay = float(row["delay"])
             state = row["state"]
         except (KeyError, TypeError, ValueError) as error:
@@ -561,21 +578,42 @@ def read_screen(path):
     return found
 
 
-def choose(plan, screened):
-    """The slowest screened state of each unate arc and edge, and the windows that each state's tables use.
+def candidates(states, delays):
+    """The candidates of one arc and edge: the slowest state at each screen
+    point, in the order of the points, unless an earlier candidate lies within
+    TIE of it there.
 
-    Returns (arc name, edge) -> state, and (pin, state) -> set of windows.
+    delays maps each state to {screen point: delay in s}.
+    """
+    chosen = []
+    for point in SCREEN_POINTS:
+        at_point = {state: delays[state][point] for state in states}
+        state = slowest(at_point)
+        if not chosen or at_point[state] - max(at_point[other] for other in chosen) > TIE:
+            chosen.append(state)
+    return tuple(chosen)
+
+
+def choose(plan, screened):
+    """The candidate states of each unate arc and edge, and the windows that each state's tables use.
+
+    screened maps (pin, state) to {screen point: Result}. Returns
+    (arc name, edge) -> candidate states, and (pin, state) -> set of windows.
     """
     _, _, found = plan
     chosen, runs = {}, {}
     for arc in found:
         for edge in ("rise", "fall"):
             window = edge_window(arc, edge)
-            state = arc.states[0]
+            states = arc.states[:1]
             if len(arc.states) > 1:
-                state = slowest({state: screened[arc.pin, state].delays[arc.output, window] for state in arc.states})
-            chosen[arc.name, edge] = state
-            runs.setdefault((arc.pin, state), set()).add(window)
+                delays = {state: {point: result.delays[arc.output, window]
+                                  for point, result in screened[arc.pin, state].items()}
+                          for state in arc.states}
+                states = candidates(arc.states, delays)
+            chosen[arc.name, edge] = states
+            for state in states:
+                runs.setdefault((arc.pin, state), set()).add(window)
     return chosen, runs
 
 
@@ -607,12 +645,13 @@ class Characteriser:
         plans = {(cell.name, corner.name): (cell, corner, arc_rules.arcs(cell))
                  for cell in self.cells for corner in self.corners}
 
-        # One ngspice process for each pin's screen and for each table state.
-        # Larger decks saved the process starts but ran slower, so the
-        # characterisation took longer on 2 cores.
+        # One ngspice process for each pin's screen at one point and for each
+        # table state. Larger decks saved the process starts but ran slower,
+        # so the characterisation took longer on 2 cores.
         screened = {}
-        for key, pin, results in self._map(self._screen, self._screens(plans)):
-            screened.setdefault(key, {}).update({(pin, state): result for state, result in results.items()})
+        for key, pin, point, results in self._map(self._screen, self._screens(plans)):
+            for state, result in results.items():
+                screened.setdefault(key, {}).setdefault((pin, state), {})[point] = result
         write_screen(self.work / SCREEN_FILE, plans, screened)
 
         chosen, work = {}, []
@@ -628,11 +667,12 @@ class Characteriser:
         figures = {}
         for key, (cell, corner, found) in plans.items():
             entries = [self._arc_tables(cell, corner, arc, chosen[key], tables[key]) for arc in found]
-            figures[key] = CellFigures(cell, corner, entries, self._capacitance(cell, corner, tables[key]), leaks[key])
+            capacitance = self._capacitance(cell, corner, tables[key], used_windows(entries))
+            figures[key] = CellFigures(cell, corner, entries, capacitance, leaks[key])
         return figures
 
     def _screens(self, plans):
-        """(plan, pin, every sensitising state) for each pin with a unate arc of several states."""
+        """(plan, pin, every sensitising state, screen point) for each pin with a unate arc of several states."""
         tasks = []
         for plan in plans.values():
             cell, _, found = plan
@@ -642,14 +682,15 @@ class Characteriser:
                     if arc.pin == pin and len(arc.states) > 1:
                         states += [state for state in arc.states if state not in states]
                 if states:
-                    tasks.append((plan, pin, states))
+                    tasks += [(plan, pin, states, point) for point in SCREEN_POINTS]
         return tasks
 
     def _screen(self, task):
-        (cell, corner, _), pin, states = task
-        jobs = [grid_job(state, SCREEN_POINT) for state in states]
-        results = self._bench(cell, corner, pin).run(jobs, self._folder(cell, corner, "screen", pin))
-        return (cell.name, corner.name), pin, dict(zip(states, results))
+        (cell, corner, _), pin, states, point = task
+        jobs = [grid_job(state, point) for state in states]
+        folder = self._folder(cell, corner, "screen", pin, f"{point[0]}{point[1]}")
+        results = self._bench(cell, corner, pin).run(jobs, folder)
+        return (cell.name, corner.name), pin, point, dict(zip(states, results))
 
     def _table(self, task):
         (cell, corner, _), pin, state, windows = task
@@ -663,30 +704,37 @@ class Characteriser:
         return key, leakage(cell, corner, self.netlist(cell), self._folder(cell, corner, "leakage"), self.kit)
 
     def _arc_tables(self, cell, corner, arc, chosen, tables):
+        """Each entry from the candidate with the largest delay at that point; a tie goes to the earlier candidate."""
         entry = ArcTables(arc, {}, {}, {})
         for edge in ("rise", "fall"):
-            state = chosen[arc.name, edge]
             window = edge_window(arc, edge)
-            results = tables[arc.pin, state]
-            entry.delay[edge] = [[results[row, column].delays[arc.output, window] for column in range(len(LOADS))]
-                                 for row in range(len(SLEWS))]
-            entry.transition[edge] = [[results[row, column].slews[arc.output, window] for column in range(len(LOADS))]
-                                      for row in range(len(SLEWS))]
-            entry.energy[edge] = [[internal_energy(results[row, column], window, LOADS[column] * 1e-12, corner.vdd)
-                                   for column in range(len(LOADS))] for row in range(len(SLEWS))]
+            states = chosen[arc.name, edge]
+            for name in ("delay", "transition", "energy", "states"):
+                getattr(entry, name)[edge] = [[None] * len(LOADS) for _ in SLEWS]
+            for row, column in _grid():
+                results = [tables[arc.pin, state][row, column] for state in states]
+                delays = [result.delays[arc.output, window] for result in results]
+                pick = delays.index(max(delays))
+                result = results[pick]
+                entry.delay[edge][row][column] = delays[pick]
+                entry.transition[edge][row][column] = result.slews[arc.output, window]
+                entry.energy[edge][row][column] = internal_energy(result, window, LOADS[column] * 1e-12, corner.vdd)
+                entry.states[edge][row][column] = states[pick]
         return entry
 
-    def _capacitance(self, cell, corner, tables):
+    def _capacitance(self, cell, corner, tables, used):
+        """Each input's least and largest capacitance over the windows that
+        the arc tables use, given as (related pin, side state, window)."""
         followers = arc_rules.pairs(cell)
         charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
-        for (pin, _), results in sorted(tables.items(), key=lambda item: repr(item[0])):
+        for (pin, state), results in sorted(tables.items(), key=lambda item: repr(item[0])):
             result = results[CAPACITANCE_POINT]
             for moved in [pin] + [follower for follower, leader in followers.items() if leader == pin]:
                 rises_in = "r" if moved == pin else "f"
                 falls_in = "f" if moved == pin else "r"
-                if (moved, rises_in) in result.charges:
+                if (moved, rises_in) in result.charges and (pin, state, rises_in) in used:
                     charges[moved]["rise"].append(result.charges[moved, rises_in])
-                if (moved, falls_in) in result.charges:
+                if (moved, falls_in) in result.charges and (pin, state, falls_in) in used:
                     charges[moved]["fall"].append(-result.charges[moved, falls_in])
         capacitance = {}
         for pin, found in charges.items():
@@ -702,6 +750,12 @@ class Characteriser:
                 ranges.append((min(values), max(values)))
             capacitance[pin] = tuple(ranges)
         return capacitance
+
+
+def used_windows(entries):
+    """(related pin, side state, window) of every run that gave an entry of these arc tables."""
+    return {(entry.arc.pin, state, edge_window(entry.arc, edge))
+            for entry in entries for edge, rows in entry.states.items() for row in rows for state in row}
 
 
 def internal_energy(result, window, load, vdd):

@@ -203,16 +203,22 @@ def capacitance_tables(charge_rise, charge_fall):
     return {("A", ()): {characterise.CAPACITANCE_POINT: result}}
 
 
+def every_window(tables):
+    return {(pin, state, window) for pin, state in tables for window in "rf"}
+
+
 def test_capacitance_is_charge_over_swing(tmp_path):
     description = Cell(name="ling_test_1", inputs=["A"], outputs={"Y": "A"},
                        stages=[Stage("AN", pulldown="A", pullup="A"), Stage("Y", pulldown="AN", pullup="AN")],
                        nmos_width=0.74, pmos_width=1.12, rows=None)
     characteriser = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)
-    found = characteriser._capacitance(description, TYPICAL, capacitance_tables(2.4e-15, -1.2e-15))
-    assert found["A"] == (pytest.approx((2e-15, 2e-15)), pytest.approx((1e-15, 1e-15)))
+    tables = capacitance_tables(2.4e-15, -1.2e-15)
+    found = characteriser._capacitance(description, TYPICAL, tables, every_window(tables))
+    assert found["A"] == (pytest.approx((2e-15, 2e-15), abs=1e-18), pytest.approx((1e-15, 1e-15), abs=1e-18))
     for charges in ((1.2e-12, -1e-15), (2.4e-15, 1e-15)):
+        tables = capacitance_tables(*charges)
         with pytest.raises(MeasurementError, match="not plausible"):
-            characteriser._capacitance(description, TYPICAL, capacitance_tables(*charges))
+            characteriser._capacitance(description, TYPICAL, tables, every_window(tables))
 
 
 @pytest.mark.parametrize("first, second", [(2.4e-15, 3.6e-15), (3.6e-15, 2.4e-15)])
@@ -228,8 +234,16 @@ def test_capacitance_takes_the_largest_side_state_in_either_order(tmp_path, firs
         tables["A", state] = {characterise.CAPACITANCE_POINT: result}
         tables["B", state] = {characterise.CAPACITANCE_POINT: Result(
             levels={"r": {"Y": 1}, "f": {"Y": 0}}, charges={("B", "r"): 1.2e-15, ("B", "f"): -1.2e-15})}
-    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
-    assert found["A"] == (pytest.approx((2e-15, 3e-15)), pytest.approx((2e-15, 3e-15)))
+    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(
+        description, TYPICAL, tables, every_window(tables))
+    assert found["A"] == (pytest.approx((2e-15, 3e-15), abs=1e-18), pytest.approx((2e-15, 3e-15), abs=1e-18))
+
+    # a window that no table entry takes adds no capacitance
+    used = every_window(tables) - {("A", (("B", 1),), "r")}
+    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(
+        description, TYPICAL, tables, used)
+    assert found["A"][0] == pytest.approx((first / 1.2, first / 1.2), abs=1e-18)
+    assert found["A"][1] == pytest.approx((2e-15, 3e-15), abs=1e-18)
 
 
 def test_a_follower_takes_its_capacitance_from_its_leader_s_runs(tmp_path):
@@ -241,9 +255,10 @@ def test_a_follower_takes_its_capacitance_from_its_leader_s_runs(tmp_path):
         if pin == "C":
             charges.update({("C_N", "f"): 2.4e-15, ("C_N", "r"): -3.6e-15})
         tables[pin, ()] = {characterise.CAPACITANCE_POINT: Result(levels={}, charges=charges)}
-    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
-    assert found["C_N"] == (pytest.approx((2e-15, 2e-15)), pytest.approx((3e-15, 3e-15)))
-    assert found["C"] == (pytest.approx((1e-15, 1e-15)), pytest.approx((1e-15, 1e-15)))
+    found = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(
+        description, TYPICAL, tables, every_window(tables))
+    assert found["C_N"] == (pytest.approx((2e-15, 2e-15), abs=1e-18), pytest.approx((3e-15, 3e-15), abs=1e-18))
+    assert found["C"] == (pytest.approx((1e-15, 1e-15), abs=1e-18), pytest.approx((1e-15, 1e-15), abs=1e-18))
 
 
 def test_an_input_that_no_run_moved_fails(tmp_path):
@@ -251,7 +266,8 @@ def test_an_input_that_no_run_moved_fails(tmp_path):
     result = Result(levels={}, charges={("A", "r"): 1.2e-15, ("A", "f"): -1.2e-15})
     tables = {("A", (("B", 0),)): {characterise.CAPACITANCE_POINT: result}}
     with pytest.raises(MeasurementError, match="no run moved B"):
-        Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(description, TYPICAL, tables)
+        Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)._capacitance(
+            description, TYPICAL, tables, every_window(tables))
 
 
 # The kit's inverter, extracted as signoff extracts ours
@@ -414,22 +430,69 @@ def test_a_joint_deck_of_two_cells_fails(built):
         characterise.joint_deck([(pg, Job((("B", 0),), 0.06, 0.005)), (mand_bench(built), Job(MAND_STATE, 0.06, 0.005))])
 
 
+SCREEN_POINTS = characterise.SCREEN_POINTS
+MIDDLE, SLOW_LIGHT, SLOW_HEAVY = characterise.SCREEN_POINTS
+
+
+def screen_results(states, delays):
+    """(pin A0, state) -> {screen point: Result} with delays[state][window][point] to H_N."""
+    return {("A0", state): {point: Result(levels={}, delays={("H_N", window): delays[state][window][point]
+                                                             for window in "rf"})
+                            for point in SCREEN_POINTS}
+            for state in states}
+
+
+def flat(value):
+    return {point: value for point in SCREEN_POINTS}
+
+
+def a0_plan():
+    """The plan of the A0 arc of ling_h_1 at the typical corner, and its states."""
+    description = cell("ling_h_1")
+    found = [arc for arc in arcs.arcs(description) if arc.pin == "A0"]
+    return (description, TYPICAL, found), found[0].states
+
+
 @pytest.mark.parametrize("order", ["first slowest", "last slowest"])
 def test_each_edge_takes_its_slowest_screened_state_and_only_its_window(order):
     # A0 to H_N of ling_h_1 is negative unate: H_N rises in the window where A0 falls
-    description = cell("ling_h_1")
-    found = [arc for arc in arcs.arcs(description) if arc.pin == "A0"]
-    states = found[0].states
+    plan, states = a0_plan()
     rising, falling = (states[0], states[-1]) if order == "first slowest" else (states[-1], states[0])
-    screened = {}
-    for state in states:
-        result = Result(levels={})
-        result.delays["H_N", "f"] = 300e-12 if state == rising else 200e-12
-        result.delays["H_N", "r"] = 250e-12 if state == falling else 150e-12
-        screened["A0", state] = result
-    chosen, runs = characterise.choose((description, TYPICAL, found), screened)
-    assert chosen == {("A0->H_N", "rise"): rising, ("A0->H_N", "fall"): falling}
+    delays = {state: {"f": flat(300e-12 if state == rising else 200e-12),
+                      "r": flat(250e-12 if state == falling else 150e-12)} for state in states}
+    chosen, runs = characterise.choose(plan, screen_results(states, delays))
+    assert chosen == {("A0->H_N", "rise"): (rising,), ("A0->H_N", "fall"): (falling,)}
     assert runs == {("A0", rising): {"f"}, ("A0", falling): {"r"}}
+
+
+@pytest.mark.parametrize("order", ["middle winner first", "middle winner last"])
+def test_a_state_slowest_at_a_slow_edge_becomes_a_second_candidate(order):
+    plan, states = a0_plan()
+    middle, slow = (states[0], states[-1]) if order == "middle winner first" else (states[-1], states[0])
+    delays = {state: {"r": flat(100e-12), "f": flat(100e-12)} for state in states}
+    delays[middle]["r"] = {MIDDLE: 300e-12, SLOW_LIGHT: 400e-12, SLOW_HEAVY: 800e-12}
+    delays[slow]["r"] = {MIDDLE: 290e-12, SLOW_LIGHT: 450e-12, SLOW_HEAVY: 790e-12}
+    delays[middle]["f"] = flat(200e-12)
+    chosen, runs = characterise.choose(plan, screen_results(states, delays))
+    assert chosen == {("A0->H_N", "fall"): (middle, slow), ("A0->H_N", "rise"): (middle,)}
+    assert runs == {("A0", middle): {"r", "f"}, ("A0", slow): {"r"}}
+
+
+@pytest.mark.parametrize("lead, expected", [(0.49e-12, 1), (0.51e-12, 2)], ids=["just inside the tie", "just past it"])
+def test_a_state_that_ties_with_a_candidate_adds_none(lead, expected):
+    states = ("first", "second")
+    delays = {"first": {MIDDLE: 300e-12, SLOW_LIGHT: 400e-12, SLOW_HEAVY: 800e-12},
+              "second": {MIDDLE: 290e-12, SLOW_LIGHT: 400e-12 + lead, SLOW_HEAVY: 790e-12}}
+    assert len(characterise.candidates(states, delays)) == expected
+    assert characterise.candidates(states, delays)[0] == "first"
+
+
+def test_the_candidates_follow_the_order_of_the_screen_points():
+    states = ("a", "b", "c")
+    delays = {"a": {MIDDLE: 1e-10, SLOW_LIGHT: 1e-10, SLOW_HEAVY: 3e-10},
+              "b": {MIDDLE: 1e-10, SLOW_LIGHT: 2e-10, SLOW_HEAVY: 1e-10},
+              "c": {MIDDLE: 2e-10, SLOW_LIGHT: 1e-10, SLOW_HEAVY: 1e-10}}
+    assert characterise.candidates(states, delays) == ("c", "b", "a")
 
 
 def test_an_arc_of_one_state_runs_both_windows_of_it():
@@ -437,25 +500,78 @@ def test_an_arc_of_one_state_runs_both_windows_of_it():
     found = [arc for arc in arcs.arcs(description) if arc.pin == "A"]
     chosen, runs = characterise.choose((description, TYPICAL, found), {})
     assert runs == {("A", MAND_STATE): {"r", "f"}}
-    assert chosen == {("A->Y", "rise"): MAND_STATE, ("A->Y", "fall"): MAND_STATE}
+    assert chosen == {("A->Y", "rise"): (MAND_STATE,), ("A->Y", "fall"): (MAND_STATE,)}
 
 
 def test_the_screen_returns_a_result_for_every_state_it_is_given(monkeypatch, tmp_path):
     description = cell("ling_h_1")
     (arc,) = [arc for arc in arcs.arcs(description) if arc.pin == "A0"]
     delays = {state: (100 + number) * 1e-12 for number, state in enumerate(arc.states)}
+    folders = []
 
     class StandIn:
         def run(self, jobs, folder):
+            folders.append(folder)
+            assert {(job.slew, job.load) for job in jobs} == {(SLEWS[SLOW_LIGHT[0]], LOADS[SLOW_LIGHT[1]])}
             return [Result(levels={}, delays={("H_N", "r"): delays[job.state], ("H_N", "f"): delays[job.state]})
                     for job in jobs]
 
     monkeypatch.setattr(Characteriser, "_bench", lambda self, cell, corner, pin: StandIn())
     plan = (description, TYPICAL, [arc])
     characteriser = Characteriser([description], [TYPICAL.name], tmp_path, tmp_path)
-    key, pin, results = characteriser._screen((plan, "A0", list(arc.states)))
-    assert key == ("ling_h_1", TYPICAL.name) and pin == "A0"
+    assert [task[1:] for task in characteriser._screens({("ling_h_1", TYPICAL.name): plan})] == \
+        [("A0", list(arc.states), point) for point in SCREEN_POINTS]
+    key, pin, point, results = characteriser._screen((plan, "A0", list(arc.states), SLOW_LIGHT))
+    assert key == ("ling_h_1", TYPICAL.name) and pin == "A0" and point == SLOW_LIGHT
     assert {state: result.delays["H_N", "f"] for state, result in results.items()} == delays
+    assert folders[0].name == "40"
 
-    chosen, _ = characterise.choose(plan, {("A0", state): result for state, result in results.items()})
-    assert chosen == {("A0->H_N", "rise"): arc.states[-1], ("A0->H_N", "fall"): arc.states[-1]}
+
+# Tables from several candidates
+
+def table_results(delays, slews):
+    """{(row, column): Result} of one B1 state of ling_h_1. H_N falls in
+    window r with delays and slews by point, and rises in window f."""
+    return {(row, column): Result(levels={"r": {"H_N": 0}, "f": {"H_N": 1}},
+                                  delays={("H_N", "r"): delays(row, column), ("H_N", "f"): 100e-12},
+                                  slews={("H_N", "r"): slews(row, column), ("H_N", "f"): 100e-12},
+                                  energy={"r": 1e-14, "f": 1e-14})
+            for row in range(len(SLEWS)) for column in range(len(LOADS))}
+
+
+def b1_arc():
+    (arc,) = [arc for arc in arcs.arcs(cell("ling_h_1")) if arc.pin == "B1"]
+    return arc
+
+
+@pytest.mark.parametrize("order", ["middle winner first", "slow-edge winner first"])
+def test_each_entry_takes_the_slowest_candidate_with_its_own_transition(tmp_path, order):
+    arc = b1_arc()
+    middle, slow = arc.states[0], arc.states[1]
+    # the slow-edge state is 10 ps slower on the last two rows and 10 ps faster elsewhere
+    tables = {("B1", middle): table_results(lambda row, column: 300e-12, lambda row, column: 100e-12),
+              ("B1", slow): table_results(lambda row, column: 310e-12 if row >= 3 else 290e-12,
+                                          lambda row, column: 200e-12)}
+    candidates = (middle, slow) if order == "middle winner first" else (slow, middle)
+    chosen = {(arc.name, "fall"): candidates, (arc.name, "rise"): (middle,)}
+    entry = Characteriser([cell("ling_h_1")], [TYPICAL.name], tmp_path, tmp_path)._arc_tables(
+        cell("ling_h_1"), TYPICAL, arc, chosen, tables)
+    for row in range(len(SLEWS)):
+        delay, transition, state = (310e-12, 200e-12, slow) if row >= 3 else (300e-12, 100e-12, middle)
+        for column in range(len(LOADS)):
+            assert entry.delay["fall"][row][column] == pytest.approx(delay, abs=1e-15)
+            assert entry.transition["fall"][row][column] == pytest.approx(transition, abs=1e-15)
+            assert entry.states["fall"][row][column] == state
+    assert characterise.used_windows([entry]) == {("B1", middle, "r"), ("B1", slow, "r"), ("B1", middle, "f")}
+
+
+def test_a_tie_between_candidates_goes_to_the_earlier(tmp_path):
+    arc = b1_arc()
+    first, second = arc.states[1], arc.states[0]
+    tables = {("B1", state): table_results(lambda row, column: 300e-12, lambda row, column: slew)
+              for state, slew in ((first, 100e-12), (second, 200e-12))}
+    chosen = {(arc.name, "fall"): (first, second), (arc.name, "rise"): (first,)}
+    entry = Characteriser([cell("ling_h_1")], [TYPICAL.name], tmp_path, tmp_path)._arc_tables(
+        cell("ling_h_1"), TYPICAL, arc, chosen, tables)
+    assert {state for row in entry.states["fall"] for state in row} == {first}
+    assert entry.transition["fall"][4][4] == pytest.approx(100e-12, abs=1e-15)

@@ -73,8 +73,6 @@ def simulated(built, tmp_path_factory):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss sim:side-state-slow-edges: the table takes the state that is "
-                                       "slowest at the middle of the grid only")
 @pytest.mark.parametrize("corner, point", POINTS, ids=[f"{corner}-{SLEWS[row]}ns-{LOADS[column]}pF"
                                                        for corner, (row, column) in POINTS])
 def test_the_b1_fall_of_ling_h_carries_its_slowest_state(built, simulated, corner, point):
