@@ -194,5 +194,11 @@ Cases from the plan and the specification
      - Not built yet. The reference is to be built without any ling view, and the comparison fails on any ling instance in its routed netlist.
      - Row ``block:kit_add32``.
      - 6
+   * - 28
+     - ``ling_h_1`` tables took the side state slowest mid-grid, so the ``B1`` fall at 1.0 ns was 10.7% fast.
+     - high
+     - Done. Screens at three points, and each entry takes its slowest candidate.
+     - ``tests/test_slow_edges.py`` and ``tests/test_side_states.py``.
+     - 4
 
 Cases 16 and 17 could not be simulated in this release, since the adder and its reference do not exist yet.

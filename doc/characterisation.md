@@ -32,9 +32,11 @@ The last load is each output's `max_capacitance`, and the last slew each input's
 
 Every arc, its timing sense and its `when` come from the cell's function and its `legal` line (`ling/arcs.py`). An input pair that the `legal` line ties together, `C` and `C_N` of `ling_sumsel_1`, switches together, and its arcs are those of `C`, the pin that the function names. Where an output is unate in an input, the arc has no `when` and carries its slowest side state. Where it is not, every sensitising side state gets an arc of its own, with that state as its `when`. `ling_pg_1` has four such arcs to `P` and `ling_sumsel_1` eighteen to `S`.
 
-A unate arc with several sensitising states (only `ling_h_1` has them, 12 to 48 states an arc) is screened once per cell and corner. Every sensitising state runs both edges at the third slew and the third load, and each edge of the arc takes the slowest state there. The choice is therefore exact at that point and no longer a guess from the networks. The table run of the chosen state has only the window that the edge uses. The characteriser writes the screen into `build/characterise/screen.json`, and `tests/test_side_states.py` reads that file and the fresh Liberty, so the tests simulate nothing. They hold that every sensitising state was screened and that each table carries the slowest screened state at the screen point, within 2 ps or 2%.
+A unate arc with several sensitising states (only `ling_h_1` has them, 12 to 48 states an arc) is screened once per cell and corner. Every sensitising state runs both edges at three points of the grid, the middle (0.15 ns, 0.015 pF) and the slowest input edge (1.0 ns) at the lightest and the heaviest load. A slow edge turns on a transistor deep in a stack late, so the slowest state at 1.0 ns is often another than in the middle. For each edge of the arc, the slowest state at each screen point becomes a candidate, unless an earlier candidate lies within 0.5 ps of it there. Each candidate runs a whole table with only the window that the edge uses, and every entry takes the delay of the candidate that is slowest at that point, with that candidate's transition and energy. The candidates come from the screen of the netlist being characterised, so they follow the layout when it changes.
 
-At other points another state can be slower. In the Liberty committed before this change, whose states the networks picked, the `B1` to `H_N` fall of `ling_h_1` at the typical corner was 637 ps at 1.0 ns and 0.04 pF. The state that is slowest at the screen point gives 576 ps there. signoff's `arcs` check, which looks for the slowest side state at its own points, passed all its items on the new tables.
+In the run of commit b586b63 (Time), seven arcs and edges of `ling_h_1` take two candidates at the typical corner and six at the slow corner. The others take one. The `B1` fall at the typical corner takes `A0&!B0&A1&!A2&B2&!A3&!B3` in the middle of the grid and `A0&B0&!A1&!A2&B2&!A3&!B3` at the slow edges, where `B1` is second from the top of a four-high stack and not at the foot of a three-high one. At (1.0 ns, 0.04 pF) the second gives 637 ps and the first 576 ps.
+
+The choice is exact at the screen points, up to the 0.5 ps of a tie. Between them an entry is the slowest of the candidates, and a state that is slowest at no screen point could be slower there. Where states tie in delay their transitions can differ widely, and the entry carries the transition of the candidate that it takes. The characteriser writes the screen into `build/characterise/screen.json`. `tests/test_side_states.py` reads that file and the fresh Liberty and holds every table at every screen point to the slowest screened state, within 2 ps or 2%. `tests/test_slow_edges.py` simulates all 24 sensitising states of the `B1` fall at (1.0 ns, 0.001 pF) and (1.0 ns, 0.04 pF) at the typical corner and at (1.0 ns, 0.001 pF) at the slow corner. It holds the Liberty's delay within 5% or 2 ps of the slowest state, and its transition within 5% or 2 ps of that of a state whose delay lies within 5% or 2 ps of the slowest, which is the rule of signoff's `arcs` check. Of the points between the screen points, only (1.0 ns, 0.04 pF) of the `B1` fall has every state simulated by a test.
 
 ## Energy, leakage and capacitance
 
@@ -42,7 +44,7 @@ At other points another state can be slower. In the Liberty committed before thi
 
 `leakage_power` is given for every legal state of the inputs, with its `when`, as the power that `VDD` delivers at the operating point. `cell_leakage_power` is their mean. The input pins' gate leakage is left to the cells that drive them.
 
-Pin capacitance is the charge that the input's source delivers over the input edge and the output's answer, divided by the swing, at the second slew and the first load. It is taken from the windows of every side state that the pin's arcs use, where the pin moves. `rise_capacitance` and `fall_capacitance` are the largest of them, since a driver has to charge the most, and the `_range` attributes give the least and the largest.
+Pin capacitance is the charge that the input's source delivers over the input edge and the output's answer, divided by the swing, at the second slew and the first load. It is taken from every window that gives an entry of the pin's arc tables, where the pin moves, so a candidate that is slowest at no point adds nothing. `rise_capacitance` and `fall_capacitance` are the largest of them, since a driver has to charge the most, and the `_range` attributes give the least and the largest.
 
 ## Verilog delays
 
@@ -54,39 +56,39 @@ Each Verilog model has a `specify` block with one path from each input to each o
 
 ## Results
 
-The four central cells, from the Liberty committed with this change, which signoff's `rebuilt` check holds to a fresh `make views`. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
+The four central cells, from the committed Liberty, which signoff's `rebuilt` check holds to a fresh `make views`. Delay is the slowest arc to each output at the point of the Verilog delays (0.06 ns, 0.015 pF), and energy is the largest `rise_power` plus `fall_power` of an arc to it at that point. Leakage is `cell_leakage_power`, and capacitance the range of the inputs' `capacitance`.
 
 | Cell | Output | Delay typ (ps) | Delay slow (ps) | Energy typ (fJ) | Leakage typ (pW) | Leakage slow (pW) | Inputs typ (fF) |
 |---|---|---|---|---|---|---|---|
-| `ling_pg_1` | `G_N` | 95.1 | 143.0 | 9.1 | 300 | 1910 | 12.7 to 13.0 |
-| | `T_N` | 113.4 | 170.7 | 12.3 | | | |
-| | `P` | 153.2 | 230.1 | 12.3 | | | |
-| `ling_mand_1` | `Y` | 225.0 | 340.8 | 41.4 | 168 | 1554 | 3.3 to 6.1 |
+| `ling_pg_1` | `G_N` | 93.7 | 140.6 | 9.1 | 300 | 1910 | 12.6 to 12.8 |
+| | `T_N` | 113.7 | 170.7 | 12.8 | | | |
+| | `P` | 155.1 | 232.9 | 12.8 | | | |
+| `ling_mand_1` | `Y` | 227.3 | 344.3 | 42.3 | 168 | 1554 | 3.2 to 6.4 |
 | `ling_h_1` | `H_N` | 360.9 | 554.5 | 54.2 | 325 | 1787 | 4.4 to 11.9 |
 | `ling_sumsel_1` | `S` | 271.8 | 418.2 | 41.8 | 300 | 2013 | 5.2 to 8.7 |
 
-Against the Liberty of commit d0ffb85, 107 of the 3,900 delay and transition entries at the typical corner and 90 at the slow corner moved by more than 2 ps and 2%. Every one of them is in a table of `H_N` falling on `ling_h_1`, for the arcs from `A0`, `A3`, `B1` and `B3`, where the screen of every state chose another side state than the networks had. The largest is the `B1` fall at 1.0 ns and 0.04 pF at the typical corner, 61 ps faster. Outside those tables no entry moved by more than 2.2 ps. The energies at the results point are 4 to 6% lower, since they now end at the settled end.
-
 ## Time
 
-We ran `python -m ling.generate views --workers 2` under `taskset -c 0,1` on our 8-core machine, on the tree of commit 6b93022 and on the tree of this change, one after the other with the other cores idle. A window is one input edge of one point or screened state.
+We ran `python -m ling.generate views --workers 2` under `taskset -c 0,1` on our 8-core machine with the other cores idle. The trees of commits 6b93022 and f57d345 ran one after the other, and on a later day the trees of commits 3aff51c and b586b63 did the same. We compare runs of one day only, since the later day's run of 3aff51c took 1.26 times the processor time of f57d345 for as many decks and windows. A window is one input edge of one point or screened state, and the time of each kind of deck is the sum of its decks' times.
 
 | Run | Wall | Processor | Decks | Windows | Processor per window |
 |---|---|---|---|---|---|
 | Commit 6b93022 | 722 s | 1417 s | 16 screen, 82 table, 8 leakage | 4352 | 0.33 s |
-| This change | 324 s | 624 s | 16 screen, 86 table, 8 leakage | 4460 | 0.14 s |
+| Commit f57d345, same day | 324 s | 624 s | 16 screen, 86 table, 8 leakage | 4460 | 0.14 s |
+| Commit 3aff51c, later day | 398 s | 785 s | 16 screen, 86 table, 8 leakage | 4460 | 0.18 s |
+| Commit b586b63, same day as 3aff51c | 657 s | 1293 s | 48 screen, 99 table, 8 leakage | 6705 | 0.19 s |
 
-The time per window fell to 0.43 of before, against our aim of a quarter. This change screens all 240 sensitising states of `ling_h_1` at each corner, 960 windows that took 135 s of the processor time, where the earlier runs screened 140 windows of candidates. The screen of the side-state test, which simulated the same states again at both corners on every `make test`, is gone. The tables took 448 s and the leakage decks 34 s, by the times of their decks.
+The levers of f57d345 brought the time per window to 0.43 of before, against our aim of a quarter. The screen at three points of b586b63 takes 1.65 times the processor time of 3aff51c. Its screens took 550 s against 187 s, for 2,880 windows against 960, and the 13 table decks of second candidates took the tables from 548 s to 684 s. The leakage decks took 35 s.
 
 The levers, in the order of the plan, and what each gave where we measured it alone:
 
 | Lever | Measured | Kept |
 |---|---|---|
-| Steps set by the truncation error, largest step 30 ps | 0.44 to 0.62 of the Newton iterations in the probe that led to this change | yes |
+| Steps set by the truncation error, largest step 30 ps | 0.44 to 0.62 of the Newton iterations in the probe that led to commit f57d345 | yes |
 | Only the windows that a table uses | `ling_h_1` tables about half, in the same probe | yes |
 | Windows that end at settling | 17 to 36% less processor time on one table deck each of `ling_h_1` (typical), `ling_sumsel_1` (slow) and `ling_pg_1` (typical), against the same decks with the earlier fixed windows of 0.6 ns plus 50 ns per pF after the ramp | yes |
 | Operating points straight to gmin stepping | 46 Newton iterations against 147 for one `ling_h_1` operating point, 12 to 15% of a table deck's processor time, leakage deck 22.4 s to 14.6 s | yes |
 | Step bounds that grow with the slew and the load, up to 150 ps | 4 to 15% less processor time on one deck of `ling_pg_1` and one of `ling_h_1`, but delays up to 2.3 ps and transitions up to 5.4 ps off a 1 ps step at 25 points | no |
-| One ngspice process for each cell and corner | 524 s wall and 843 s processor for the whole run, against 324 s and 624 s. The starts saved are 0.5 s each, but a deck of 900 windows took 112 s against 87 s for the same windows in 18 decks | no |
+| One ngspice process for each cell and corner | 524 s wall and 843 s processor for the whole run, against 324 s and 624 s for f57d345. The starts saved are 0.5 s each, but a deck of 900 windows took 112 s against 87 s for the same windows in 18 decks | no |
 
-The plan's library has 23 cells. Counted from the functions in the plan with our arc rules, it needs 185 table decks at each corner against 43 today (93 for the X1 cells and the wire driver, 92 for the X2 cells), and 1,000 screened states against 240 (`ling_tg` 216, the `ling_lac5` cells 19 each and the `ling_lac3` cells 3 each, at each drive). We take an X2 deck to run 1.5 times as long as its X1 deck, for twice the devices. That projects the tables to 448 s times (93 + 1.5 times 92) / 43, about 2,400 s, the screens to 135 s times (500 + 1.5 times 500) / 240, about 700 s, and the leakage to about 200 s, so about 3,300 s of processor time or 28 minutes on 2 cores. The plan's budget for this row is 16 minutes. The CI time notes hold the other rows, and `measure:ci-time` stays in `signoff/pending`.
+The plan's library has 23 cells. Counted from the functions in the plan with our arc rules, it needs 185 table decks at each corner against 43 today with one state for each arc and edge (93 for the X1 cells and the wire driver, 92 for the X2 cells), and 1,000 screened states against 240 (`ling_tg` 216, the `ling_lac5` cells 19 each and the `ling_lac3` cells 3 each, at each drive). We take an X2 deck to run 1.5 times as long as its X1 deck, for twice the devices, and the second candidates to add to the library's tables the share that they add to today's, 49.5 decks a corner against 43. From the run of b586b63 that projects the tables to 684 s times (93 + 1.5 times 92) / 49.5, about 3,200 s, the screens to 550 s times (500 + 1.5 times 500) / 240, about 2,900 s, and the leakage to about 250 s, so about 6,300 s of processor time or 53 minutes on 2 cores. The same projection from the run of 3aff51c gives 35 minutes. The plan's budget for this row is 16 minutes, so `measure:ci-time` stays in `signoff/pending`. The CI time notes hold the other rows.

@@ -37,6 +37,8 @@ Each row is scaled by its own count. The library of the plan has 12 X1 cells (th
 
 The projection misses the specification's 60 minutes by about a third, so `measure:ci-time` stays in `signoff/pending`. The characterisation and signoff's own checks are the largest rows. The characterisation came down to 0.43 of its earlier processor time per window against our aim of a quarter (Characterisation, Time), and it now also screens every side state of `ling_h_1`, which the tests did before. The comparison came down from about 430 s to 156 s with the pin count taken out, but it grows with the states of `ling_tg` and the X2 cells. The pin count on the routed adder is the least certain row, since we have not run it on a block of that size.
 
+The characterisation row above is from before the side states were screened at three points. From the runs of commits 3aff51c and b586b63 on one day, that screen takes the characterisation's projection from 35 to 53 minutes (Characterisation, Time), so the total above is about 18 minutes short.
+
 ## Not measured
 
 We did not run CI on a machine of more than 2 cores for this table. On the 8-core machine that the developers use, `.ci/run` takes 8 workers, and the step times above do not say how they shrink there.
