@@ -16,6 +16,7 @@ TOLERANCE_PS, TOLERANCE_SHARE = 2.0, 0.02
 
 CASES = [(corner, name, arc.name, edge, point) for corner in sorted(CORNERS) for name in sorted(CELLS)
          for arc in arcs.arcs(cell(name)) if len(arc.states) > 1 for edge in ("rise", "fall") for point in SCREEN_POINTS]
+IDS = [f"{corner}-{arc_name}-{edge}-{SLEWS[row]}ns-{LOADS[column]}pF" for corner, _, arc_name, edge, (row, column) in CASES]
 
 
 @pytest.fixture(scope="module")
@@ -36,14 +37,14 @@ def arc_named(name, arc_name):
     return arc
 
 
-@pytest.mark.parametrize("corner, name, arc_name, edge, point", CASES)
+@pytest.mark.parametrize("corner, name, arc_name, edge, point", CASES, ids=IDS)
 def test_every_sensitising_state_is_screened(screened, corner, name, arc_name, edge, point):
     arc = arc_named(name, arc_name)
     found = screened.get((name, corner, arc_name, edge_window(arc, edge), point), {})
     assert sorted(found) == sorted(arcs.when_text(state) for state in arc.states)
 
 
-@pytest.mark.parametrize("corner, name, arc_name, edge, point", CASES)
+@pytest.mark.parametrize("corner, name, arc_name, edge, point", CASES, ids=IDS)
 def test_the_table_carries_the_slowest_screened_state(screened, liberty, corner, name, arc_name, edge, point):
     arc = arc_named(name, arc_name)
     delays = screened[name, corner, arc_name, edge_window(arc, edge), point]
