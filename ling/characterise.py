@@ -526,7 +526,8 @@ def edge_window(arc, edge):
 SCREEN_FILE = "screen.json"
 
 
-def _screen_points():
+def screen_points():
+    """The screen points as [slew in ns, load in pF], as the screen file gives them."""
     return [[SLEWS[row], LOADS[column]] for row, column in SCREEN_POINTS]
 
 
@@ -546,7 +547,7 @@ def write_screen(path, plans, screened):
                                          "state": arc_rules.when_text(state), "delay": delay})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"points": _screen_points(), "rows": rows}, indent=1) + "\n")
+    path.write_text(json.dumps({"points": screen_points(), "rows": rows}, indent=1) + "\n")
 
 
 def read_screen(path):
@@ -557,9 +558,9 @@ def read_screen(path):
         raise MeasurementError(f"{path} is missing; run make views first") from error
     except ValueError as error:
         raise MeasurementError(f"{path} is not readable JSON: {error}") from error
-    if not isinstance(document, dict) or document.get("points") != _screen_points() \
+    if not isinstance(document, dict) or document.get("points") != screen_points() \
             or not isinstance(document.get("rows"), list):
-        raise MeasurementError(f"{path} is not a screen at the points {_screen_points()} (ns, pF)")
+        raise MeasurementError(f"{path} is not a screen at the points {screen_points()} (ns, pF)")
     points = {(SLEWS[row], LOADS[column]): (row, column) for row, column in SCREEN_POINTS}
     found = {}
     for row in document["rows"]:
@@ -709,17 +710,19 @@ class Characteriser:
         for edge in ("rise", "fall"):
             window = edge_window(arc, edge)
             states = chosen[arc.name, edge]
-            for name in ("delay", "transition", "energy", "states"):
-                getattr(entry, name)[edge] = [[None] * len(LOADS) for _ in SLEWS]
-            for row, column in _grid():
-                results = [tables[arc.pin, state][row, column] for state in states]
-                delays = [result.delays[arc.output, window] for result in results]
-                pick = delays.index(max(delays))
-                result = results[pick]
-                entry.delay[edge][row][column] = delays[pick]
-                entry.transition[edge][row][column] = result.slews[arc.output, window]
-                entry.energy[edge][row][column] = internal_energy(result, window, LOADS[column] * 1e-12, corner.vdd)
-                entry.states[edge][row][column] = states[pick]
+            picks = [[max(states, key=lambda state: tables[arc.pin, state][row, column].delays[arc.output, window])
+                      for column in range(len(LOADS))] for row in range(len(SLEWS))]
+
+            def taken(row, column):
+                return tables[arc.pin, picks[row][column]][row, column]
+
+            entry.states[edge] = picks
+            entry.delay[edge] = [[taken(row, column).delays[arc.output, window] for column in range(len(LOADS))]
+                                 for row in range(len(SLEWS))]
+            entry.transition[edge] = [[taken(row, column).slews[arc.output, window] for column in range(len(LOADS))]
+                                      for row in range(len(SLEWS))]
+            entry.energy[edge] = [[internal_energy(taken(row, column), window, LOADS[column] * 1e-12, corner.vdd)
+                                   for column in range(len(LOADS))] for row in range(len(SLEWS))]
         return entry
 
     def _capacitance(self, cell, corner, tables, used):

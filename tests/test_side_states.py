@@ -4,7 +4,7 @@ import pytest
 
 from ling import arcs
 from ling.characterise import (CORNERS, LOADS, SCREEN_FILE, SCREEN_POINTS, SLEWS, MeasurementError, edge_window,
-                               read_screen, slowest)
+                               read_screen, screen_points, slowest)
 from ling.library import CELLS, cell
 from liberty_text import table_entry, timing_group
 
@@ -61,15 +61,11 @@ def test_only_ling_h_has_unate_arcs_of_several_states():
 
 # The screen file
 
-def points():
-    return [[SLEWS[row], LOADS[column]] for row, column in SCREEN_POINTS]
-
-
 def screen_document(**changes):
     row = {"cell": "ling_h_1", "corner": "typ_1p20V_25C", "arc": "A0->H_N", "window": "r",
            "slew": SLEWS[4], "load": LOADS[0], "state": "B0&!A1&B1&!A2&B2&!A3&!B3", "delay": 2e-10}
     row.update(changes)
-    return {"points": points(), "rows": [row]}
+    return {"points": screen_points(), "rows": [row]}
 
 
 def test_a_screen_file_reads_back(tmp_path):
@@ -82,14 +78,14 @@ def test_a_screen_file_reads_back(tmp_path):
 @pytest.mark.parametrize("text", [
     None,
     "{",
-    json.dumps({**screen_document(), "points": points()[:2]}),
+    json.dumps({**screen_document(), "points": screen_points()[:2]}),
     json.dumps({**screen_document(), "rows": []}),
     json.dumps(screen_document(window="x")),
     json.dumps(screen_document(load=LOADS[1])),
     json.dumps(screen_document(delay="fast")),
     json.dumps(screen_document(delay=-1e-12)),
     json.dumps(screen_document(delay=1.01e-7)),
-    json.dumps({"points": points(), "rows": [{"cell": "ling_h_1"}]}),
+    json.dumps({"points": screen_points(), "rows": [{"cell": "ling_h_1"}]}),
 ], ids=["missing", "garbled", "other points", "no rows", "no window", "unscreened point", "text delay",
         "negative delay", "delay past 100 ns", "short row"])
 def test_a_missing_or_garbled_screen_file_fails(tmp_path, text):
