@@ -200,5 +200,11 @@ Cases from the plan and the specification
      - Done. Screens at three points, and each entry takes its slowest candidate.
      - ``tests/test_slow_edges.py`` and ``tests/test_side_states.py``.
      - 4
+   * - 29
+     - A late ``C_N`` of ``ling_sumsel_1`` delays ``S`` one for one, and STA, with arcs from ``C`` alone, reports ``S`` early by the lag.
+     - medium
+     - Documented in Cells. ``C_N`` must arrive no later than ``C``.
+     - No check.
+     - 4
 
 Cases 16 and 17 could not be simulated in this release, since the adder and its reference do not exist yet.

@@ -24,7 +24,7 @@ The eight input pins and `H_N` lie between the PMOS row under `VDD` and the NMOS
 
 ## ling_sumsel_1
 
-`ling_sumsel_1` selects the sum of bit 3, `S = E ^ (G | !T_N & C)`, with the slice carry in both polarities, as gates 20 to 23 of figure 2 do ("Approaching a Nanosecond", section 2.3). The last stage is one complex gate on `E`, `G`, `T`, `C`, `NEG`, `T_N` and `C_N`. An inner inverter gives `T = !T_N`, and an inner NOR2 gives `NEG = !(E|G)` in place of the two inverters `EN` and `GN`. The carry pair reaches `S` through one stage, and `E`, `G` and `T_N` through two. The pull-down is three devices high and the pull-up four. Signoff is told `legal = "C ^ C_N"`, and the Verilog model gives X where `C` equals `C_N`.
+`ling_sumsel_1` selects the sum of bit 3, `S = E ^ (G | !T_N & C)`, with the slice carry in both polarities, as gates 20 to 23 of figure 2 do ("Approaching a Nanosecond", section 2.3). The last stage is one complex gate on `E`, `G`, `T`, `C`, `NEG`, `T_N` and `C_N`. An inner inverter gives `T = !T_N`, and an inner NOR2 gives `NEG = !(E|G)` in place of the two inverters `EN` and `GN`. The carry pair reaches `S` through one stage, and `E`, `G` and `T_N` through two. The pull-down is three devices high and the pull-up four. Signoff is told `legal = "C ^ C_N"`, and the Verilog model gives X where `C` equals `C_N`. The Liberty has arcs from `C` alone and holds only while `C_N` switches with `C`. `C_N` must reach the cell no later than `C`, since `S` waits for the later of the pair and STA sees no arc from `C_N`.
 
 `T_N` runs in poly under the NMOS row, from the inverter at the left end to the complex gate, which narrows the NMOS row to 0.64 um. `E` and `NEG` take two fingers there, and every network stays within twice the series resistance of `sg13g2_inv_1`. Each column keeps 0.4 um from the one before, so that a Metal1 track passes beside every contact, and Metal1 also runs under the NMOS row and just under the PMOS row. For this cell the generator learnt two things: a column left free for routing, where both rows break (`-` in both rows), and gate contacts with their Metal1 end caps across the wire.
 

@@ -42,7 +42,7 @@ The choice is exact at the screen points, up to the 0.5 ps of a tie. Between the
 
 `internal_power` holds, for each arc and output edge, the energy that `VDD` delivers from the start of the input edge to the window's settled end, less the leakage of the operating point over the same time and less the energy that charges each rising output's load (its load times VDD squared). Where two outputs switch on one input edge, as in `ling_pg_1`, each takes half. The energy thus does not depend on how long a window runs after it has settled. `test_energy_does_not_depend_on_how_long_the_window_runs` holds the internal energy of `ling_h_1` `A0` at the slow corner's heaviest point within 2% between a window cut at settling and one twice as long. The inner nodes of an off NMOS stack creep towards VDD less a threshold for nanoseconds after the edge, on a tail of a few hundred nA, and that charge is left out. The energies are 4 to 6% below those of the earlier fixed windows at the point of the results table. The tables come from the same runs as the delays, so a unate arc's energy is that of its slowest side state. `test_internal_energy_by_hand` and `test_energy_is_the_charge_to_the_settled_end_less_leakage` hold the arithmetic to hand calculations.
 
-`leakage_power` is given for every legal state of the inputs, with its `when`, as the power that `VDD` delivers at the operating point. `cell_leakage_power` is their mean. The input pins' gate leakage is left to the cells that drive them.
+`leakage_power` is given for every legal state of the inputs, with its `when`, as the power that `VDD` delivers at the operating point. `cell_leakage_power` is their mean. The gate leakage that the inputs draw from their drivers is not included, and a driving cell's Liberty does not carry it either.
 
 Pin capacitance is the charge that the input's source delivers over the input edge and the output's answer, divided by the swing, at the second slew and the first load. It is taken from every window that gives an entry of the pin's arc tables, where the pin moves, so a candidate that is slowest at no point adds nothing. `rise_capacitance` and `fall_capacitance` are the largest of them, since a driver has to charge the most, and the `_range` attributes give the least and the largest.
 
