@@ -141,7 +141,7 @@ After release step 3 the characterisation of the four central cells took 10 to 1
    * - 18
      - Today's four cells take 614 to 678 s of characterisation. Steps set by the truncation error and only the windows that a table uses together halve that, and the library has about six times today's decks, so 31 to 34 minutes. CI as a whole then comes to about 68 minutes.
      - high
-     - In part. All four levers of the plan are in the characteriser, and operating points go straight to gmin stepping. The budget is measured again with each CI step's time and projected from our own counts of decks, screened states and cells.
+     - In part. Steps set by the truncation error, only the windows that a table uses, windows that end at settling, and operating points that go straight to gmin stepping are in the characteriser. The four measured levers of the plan's Characterisation section are not built yet. The budget is measured again with each CI step's time and projected from our own counts of decks, screened states and cells.
      - The 2-core CI step times and their projection in the CI time notes. Row ``measure:ci-time`` stands while the projection misses 60 minutes.
      - 3
    * - 19

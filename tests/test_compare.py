@@ -506,9 +506,9 @@ def saturation_current(tmp_path, width):
 
 
 # At the bench's own 0.06 ns edge the step model leaves out the ramp: the
-# bench gave 80 ps against 48.5 ps by hand, 1.66 times.
+# bench gave 81.2 ps against 49.2 ps by hand in the tests of 346b247, 1.65 times.
 HAND_SLEWS = [SLEWS[0], pytest.param(compare.SLEW, marks=pytest.mark.xfail(
-    reason="listed miss: the step model leaves out the 0.1 ns input ramp, 1.66 times short", strict=True))]
+    reason="listed miss: the step model leaves out the 0.1 ns input ramp, 1.65 times short", strict=True))]
 
 
 @pytest.mark.parametrize("slew", HAND_SLEWS, ids=["fastest edge", "bench edge"])

@@ -37,7 +37,7 @@ signoff runs the benches of the two corners side by side where it has two cores,
 
 `signoff run signoff/ling.toml --only spec` on a clean clone of commit f57d345 under `taskset -c 0,1`, with an empty screen store, took 156 s for the `spec` check, which runs these benches with `pg_load` and `pins`. Our aim was 90 s for the four comparisons, against about 6 minutes before, and we miss it. `compare_h` is the longest, since its screen of 240 states of each side with both edges took 109 s of both cores in a `signoff sim` of `compare_h` under `taskset -c 4,5` on a busier machine, and the leakage of its 256 legal states 10 to 20 s for each side and corner. In that `signoff run` both corners made parts of the screen of every cell, for `ling_h_1` 9 parts at the typical corner and 7 at the slow one.
 
-Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion. At the bench's own 0.06 ns edge the same hand figure is 1.66 times short, since a step model leaves out the ramp. That case stays in as a listed miss, with its row in `signoff/pending`.
+Two tests check the bench against second sources. The kit side's `G_N` edge, the output of `sg13g2_nand2_1`, is held within 25% of the kit's Liberty at its first slew and second load. Our `T_N` fall of `ling_pg_1` at 20 fF, at the index's fastest input edge, is held within a factor of 1.5 of 0.69 RC for a step, with R three quarters of VDD over the saturation current of its NMOS finger and C the load, the extracted wiring and the diffusion. At the bench's own 0.06 ns edge the same hand figure is 1.65 times short in the tests of 346b247, since a step model leaves out the ramp. That case stays in as a listed miss, with its row in `signoff/pending`.
 
 ## Results
 
